@@ -1,0 +1,62 @@
+# Larquant build and check targets
+
+LOGIC_SOURCES = rtl/sequencer.sv rtl/column_logic.sv rtl/larquant_logic.sv
+COSIM_SOURCES = $(LOGIC_SOURCES) rtl/larquant_cosim.sv
+
+# The d_cosim image must come from the Icarus release of ngspice's libvvp (13.0 here). The older
+# iverilog in /usr/bin writes images that the shim refuses, so /usr/local/bin must come first.
+IVERILOG = iverilog -g2012 -Wall
+YOSYS    = yosys
+
+# Synthesis check: no latch before or after mapping, no driver conflict
+LINT_SCRIPT = read_slang $(LOGIC_SOURCES) --top larquant_logic; \
+	hierarchy -check -top larquant_logic; \
+	proc; check -assert; \
+	select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr; \
+	synth -top larquant_logic -flatten; check -assert; \
+	select -assert-none t:$$_DLATCH* t:$$_SR_*; \
+	stat
+
+.PHONY: setup rtl lint decks test convert16 signoff crosstalk
+
+PYTHON ?= python3
+
+# Python packages the measurements and tests import
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@for tool in ngspice iverilog vvp yosys signoff; do \
+	  command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+
+
+rtl: build/rtl/larquant_cosim.vvp
+
+build/rtl/larquant_cosim.vvp: $(COSIM_SOURCES)
+	mkdir -p $(@D)
+	$(IVERILOG) -s larquant_cosim -o $@ $(COSIM_SOURCES)
+
+lint: $(LOGIC_SOURCES)
+	mkdir -p build/logic
+	$(YOSYS) -q -l build/logic/lint.log -p '$(LINT_SCRIPT)' > /dev/null
+	@grep -A 40 'Printing statistics' build/logic/lint.log | tail -n 40
+
+# Generated netlists and decks, from their scripts
+decks:
+	$(PYTHON) cells/staircase_dac.py
+	$(PYTHON) benches/make_decks.py
+
+test: setup rtl
+	$(PYTHON) -m pytest -q tests
+
+# Main job: the sixteen-input conversion at typical, with its codes
+convert16: setup rtl
+	signoff sim signoff/larquant.toml convert16 --corner tt
+
+# Every configuration, as CI runs it
+signoff: setup rtl
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; done
+
+# Crosstalk run, too long for CI: convert8's inputs with column 0 dark, then at full scale
+crosstalk: setup rtl
+	signoff sim benches/sweeps.toml crosstalk --corner tt

@@ -1,0 +1,133 @@
+"""Writes the channel decks (convert16, convert8, crosstalk): the same channel with other inputs and rows.
+
+    python3 benches/make_decks.py          rewrite the decks in benches/
+    python3 benches/make_decks.py DIR      write them into DIR
+"""
+
+import sys
+from pathlib import Path
+
+# Inputs in LSB of the range (range A: 0.8 V / 1024). Coarse boundary of level n: (n - 0.75) * 64.
+BOUNDARY = {4: 208, 9: 528, 16: 976}
+MV = {0: 1 / 0.78125, 1: 1 / 0.390625}  # LSB per mV on each range
+
+CONVERT16 = [
+    [BOUNDARY[4] - 0.5, BOUNDARY[9] - 0.5, BOUNDARY[16] - 0.5, 6, 444.4, 712, 902, 1015],
+    [BOUNDARY[4] + 0.5, BOUNDARY[9] + 0.5, BOUNDARY[16] + 0.5, 100.3, 333.3, 640.7, 800.2, BOUNDARY[16] + 6 * MV[0]],
+]
+
+
+def convert8_inputs(range_b):
+    above = lambda level, mv: BOUNDARY[level] + mv * MV[range_b]
+    return [BOUNDARY[16] - 0.5, BOUNDARY[16] + 0.5, 902, above(9, 3), above(9, 6), above(9, 10), above(16, 3), above(16, 10)]
+
+
+CELLS = ["column_load", "sampling_network", "hold_stage", "comparator", "hold_control", "column",
+         "bias", "staircase_dac", "miller_follower", "cvf_reference", "fine_integrator", "ramp_generator"]
+
+# Ripple rows: name -> (frequency, starting phase in degrees at the row's start)
+RIPPLE = {"1mhz": (1e6, 0), "1mhz_90": (1e6, 90), "10mhz": (10e6, 0), "10mhz_90": (10e6, 90)}
+
+
+def header(title, note):
+    lines = [title, "", "* Written by benches/make_decks.py; edit the generator, not this deck.", ""]
+    lines += [f".include cells/{cell}.spice" for cell in CELLS]
+    lines += [".include benches/lib/pixel.spice", ".include benches/lib/bank.spice", ".include benches/lib/channel.spice", ""]
+    lines += [".param range_b=0", ".param lsb='range_b ? 0.4m/1024 : 0.8/1024'", "", note]
+    return lines
+
+
+def pixel_sources(rows):
+    """rows: per row, per column, the input as a .param name. Gates move at each row's transfer."""
+    lines = ["", "* pixel gates: reset level, the signal after each transfer, reset again at the next row"]
+    for col in range(8):
+        points = ["0 {vgate(col_reset)}"]
+        for row, names in enumerate(rows):
+            start, back, name = f"t_transfer+{row}*t_row", f"t_pixel_reset+{row}*t_row", names[col]
+            points.append(f"{{{start}}} {{vgate(col_reset)}} {{{start}+2n}} {{vgate(col_reset-{name})}}")
+            points.append(f"{{{back}}} {{vgate(col_reset-{name})}} {{{back}+2n}} {{vgate(col_reset)}}")
+        lines.append(f"vgate{col} gate_src{col} 0 PWL(" + "\n+ ".join(points) + ")")
+        lines.append(f"rgate{col} gate_src{col} gate{col} 1k")
+    return lines
+
+
+def ripple_source(kinds):
+    """10 mVpp on VDDA during the rows that ask for it, zero elsewhere; the row's own start sets the phase."""
+    if not any(kind in RIPPLE for kind in kinds):
+        return ["", "vripple vdda_ripple vdda 0"]
+    terms = []
+    for row, kind in enumerate(kinds):
+        if kind in RIPPLE:
+            frequency, phase = RIPPLE[kind]
+            start, stop = f"(t_run0-260n+{row}*t_row)", f"(t_run0-260n+{row + 1}*t_row)"
+            terms.append(f"(time>={start} && time<{stop} ? 5m*sin(2*pi*{frequency:g}*(time-{start})+{phase}*pi/180) : 0)")
+    return ["", "* supply ripple, 10 mVpp on VDDA, in the rows named in the post's --rows",
+            "bripple vdda_ripple vdda V=" + "\n+ + ".join(terms)]
+
+
+def measures(rows, shorter):
+    lines = ["", "* sampled inputs: the column line when S_col opens for the reset and for the signal"]
+    if shorter:
+        lines.append("* A row past the end of the shorter range B run leaves its measures failed, and no figure uses them.")
+    for row in range(rows):
+        for col in range(8):
+            lines.append(f".meas tran reset_r{row}_c{col} find v(col{col}) when v(sample)={{vdd/2}} fall={2 * row + 1}")
+            lines.append(f".meas tran signal_r{row}_c{col} find v(col{col}) when v(sample)={{vdd/2}} fall={2 * row + 2}")
+    window = "from={t_run0-260n} to={t_run0-260n+t_row}"
+    lines += ["", "* supplies over the first row",
+              f".meas tran ivdda0_avg avg i(vmeas_vdda0) {window}",
+              f".meas tran iload0_avg avg i(vmeas_vpix0) {window}",
+              f".meas tran ivddr_neg avg i(vsupply_r) {window}",
+              ".meas tran ivddr_avg param='-ivddr_neg'",
+              f".meas tran vdda_avg avg v(vdda0) {window}",
+              f".meas tran vpix_avg avg v(vpix0) {window}",
+              f".meas tran vddr_avg avg v(vddr) {window}"]
+    return lines
+
+
+def deck(title, note, inputs, kinds, rows_b=None):
+    """inputs: per row, eight inputs in LSB (or (range A list, range B list) pairs per row)."""
+    lines = header(title, note)
+    names = []
+    for row, values in enumerate(inputs):
+        if isinstance(values, tuple):
+            lines.append(".param " + " ".join(f"in_r{row}_c{col}='range_b ? {b:.4f}*lsb : {a:.4f}*lsb'"
+                                              for col, (a, b) in enumerate(zip(*values))))
+        else:
+            lines.append(".param " + " ".join(f"in_r{row}_c{col}={value:.4f}*lsb" for col, value in enumerate(values)))
+        names.append([f"in_r{row}_c{col}" for col in range(8)])
+    lines += pixel_sources(names)
+    lines += ripple_source(kinds)
+    stop = len(kinds) if rows_b is None else f"(range_b ? {rows_b} : {len(kinds)})"
+    lines += ["", ".save v(col0) v(col1) v(col2) v(col3) v(col4) v(col5) v(col6) v(col7) v(sample)",
+              "+ v(vdda0) v(vddr) v(vpix0) i(vmeas_vdda0) i(vmeas_vpix0) i(vsupply_r)",
+              "* KLU and a relative tolerance of 3e-3 take 40 % off the run time of this 1,900-device",
+              "* circuit; a column checked at both tolerances gave the same codes.",
+              ".options klu reltol=3e-3",
+              f".tran 1n {{t_run0-260n+{stop}*t_row}}"]
+    lines += measures(len(kinds), rows_b is not None)
+    return "\n".join(lines + [".end", ""])
+
+
+def decks():
+    convert16 = deck("Larquant convert16: sixteen inputs on range A, two rows of eight columns",
+                     "* inputs 0.5 LSB either side of the level 4, 9 and 16 boundaries, 6 mV above level 16,\n"
+                     "* the takeover zone of intervals 11 and 14, and near both ends",
+                     [[x * 1.0 for x in row] for row in CONVERT16], ["quiet", "quiet"])
+    kinds8 = ["quiet", "1mhz", "10mhz"]
+    convert8 = deck("Larquant convert8: eight inputs, a quiet row and rows with 10 mVpp ripple on VDDA",
+                    "* the level-16 pair, a takeover input, and 3, 6 and 10 mV above levels 9 and 16\n"
+                    "* (6 mV above level 16 is in convert16)",
+                    [(convert8_inputs(0), convert8_inputs(1))] * len(kinds8), kinds8, rows_b=1)
+    dark = [0.0] + convert8_inputs(0)[1:]
+    full = [1015.0] + convert8_inputs(0)[1:]
+    crosstalk = deck("Larquant crosstalk: convert8's inputs with column 0 and the bank dark, then at full scale",
+                     "* columns 1 to 7 keep their inputs; column 0 (and the lumped bank that follows it) moves",
+                     [dark, full], ["dark0", "full0"])
+    return {"convert16.sp": convert16, "convert8.sp": convert8, "crosstalk.sp": crosstalk}
+
+
+if __name__ == "__main__":
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent
+    for name, text in decks().items():
+        (folder / name).write_text(text)

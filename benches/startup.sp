@@ -1,0 +1,69 @@
+Larquant startup: the ramp generator from power-up, supplies ramping from 0 in 100 ns
+.include "cells/bias.spice"
+.include "cells/staircase_dac.spice"
+.include "cells/miller_follower.spice"
+.include "cells/cvf_reference.spice"
+.include "cells/fine_integrator.spice"
+.include "cells/ramp_generator.spice"
+
+* supplies from 0
+vdda vdda_s 0 pwl(0 0 100n {vdd})
+rdda vdda_s vdda 0.1
+vddr vddr_s 0 pwl(0 0 100n {vddr})
+rddr vddr_s vddr 0.05
+iref vdda iref 10u
+
+* 100 MHz clock once vdda is up
+vclk clk_s 0 pulse(0 {vdd} 100n 0.1n 0.1n 4.9n 10n)
+rclk clk_s clk 50
+
+* auto-zero: code 31, az = 1, run = 0
+vlevel level_s 0 pwl(0 0 100n {vdd})
+rl0 level_s level0 50
+rl1 level_s level1 50
+rl2 level_s level2 50
+rl3 level_s level3 50
+rl4 level_s level4 50
+vrange range_s 0 0
+rrange range_s range 50
+vaz az_s 0 pwl(0 0 100n {vdd})
+raz az_s az 50
+vrun run_s 0 0
+rrun run_s run 50
+
+xramp level0 level1 level2 level3 level4 range az run clk iref ramp_c ramp_f vref vrefc vx vbn vddr vdda 0 ramp_generator
+
+* bank loads
+xsn ramp_c vdda h 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=256
+xsp ramp_c 0 h vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=256
+* hold nodes of the bank
+ch_bank h 0 50p
+* plates of the bank on VREF, compensating capacitors on VREFC, summing nodes on vx
+cplate vref 0 28p
+cq_bank vrefc 0 25p
+cx_bank vx 0 64p
+xvbn 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=4864
+* wire to the bank
+cwire ramp_f 0 2p
+
+.save v(vbn) v(vx) v(vref) v(vrefc) v(ramp_c) v(ramp_f)
+.tran 1n 3u uic
+
+.control
+run
+rusage totiter tranpoints time
+* final values, then the last time each line leaves a 78 uV window around them
+let window = 78e-6
+let settle = vector(6)
+let k = 0
+foreach line vbn vx vref vrefc ramp_c ramp_f
+  meas tran fin find v($line) at=2.99u
+  let err = abs(v($line) - fin) - window
+  meas tran last when err=0 cross=last
+  let settle[k] = last
+  let k = k + 1
+end
+let settle_us = vecmax(settle) * 1e6
+echo "settle_us = $&settle_us"
+.endc
+.end

@@ -1,0 +1,60 @@
+* Ramp generator bias: mirrors of the 10 uA reference, vbn and vx
+
+* vx buffer, a small two-stage Miller follower
+.subckt bias_vx_buffer in out vbp vddr vssr
+xm1 d1 out tail vddr sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm2 o1 in tail vddr sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm3 d1 d1 vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm4 o1 d1 vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 100 uA tail
+xm5 tail vbp vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 0.5 mA output stage; vx carries no step during conversion
+xm6 out o1 vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.6 ps=200.6
+xm7 out vbp vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=10 ad=29 as=29 pd=200.6 ps=200.6
+* 3.2 pF: the 0.5 mA output stage left 59 degrees at ff_hot with 1.9 pF
+xcc o1 z sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xrz z out vssr sky130_fd_pr__res_high_po_0p35 l=2
+.ends bias_vx_buffer
+
+.subckt bias iref vbn vx vbias_c vbias_r vbias_s istring vdda vddr vssa
+
+* reference diode, 8 units of 1.25 uA
+xn0 iref iref vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* sinks for the PMOS bias lines
+xnp p0 iref vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 45 uA, RAMP_C follower, a 7.2 mA output stage within the bank's 60 mW
+xnc vbias_c iref vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=72 l=2 nf=36 ad=20.9 as=20.9 pd=144.6 ps=144.6
+* 26.25 uA, VREF follower, a 4.2 mA output stage
+xnr vbias_r iref vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=42 l=2 nf=21 ad=12.2 as=12.2 pd=84.58 ps=84.58
+* 2.5 uA, VREFC follower: VREFC carries no step during conversion
+xns vbias_s iref vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 25 uA, vx buffer
+xnx vbp_x iref vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* follower bias diodes, 1/20 of each tail
+xpc vbias_c vbias_c vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpr vbias_r vbias_r vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xps vbias_s vbias_s vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpx vbp_x vbp_x vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* 10 uA master, string and vbn mirrors
+xp0 p0 p0 vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 500 uA string current, cascoded
+* The cascode keeps the multiplexer's kicks on the string top off the mirror gate.
+xpi si p0 vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=500 l=2 nf=50 ad=145 as=145 pd=1001 ps=1001
+xpic istring vbpc si vddr sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=50 ad=145 as=145 pd=1001 ps=1001
+xnq vbpc iref vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpq vbpc vbpc vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* 100 uA into the vbn diode
+xpb vbn p0 vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 nf=10 ad=29 as=29 pd=200.6 ps=200.6
+
+* vbn, 100 units of W=1 L=2 at 1 uA each
+* A large diode keeps the line stiff against the 256 columns' gate load.
+xnb vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=100 l=2 nf=100 ad=29 as=29 pd=200.6 ps=200.6
+
+* vx at vdda/2
+xrx1 vdda vxd vssa sky130_fd_pr__res_high_po_0p35 l=80
+xrx2 vxd vssa vssa sky130_fd_pr__res_high_po_0p35 l=80
+xbx vxd vx vbp_x vddr vssa bias_vx_buffer
+.ends bias

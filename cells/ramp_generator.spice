@@ -1,0 +1,15 @@
+* Ramp generator for 256 columns
+.subckt ramp_generator level0 level1 level2 level3 level4 range az run clk iref ramp_c ramp_f vref vrefc vx vbn vddr vdda vssa
+
+xbias iref vbn vx vbias_c vbias_r vbias_s istring vdda vddr vssa bias
+xdac level0 level1 level2 level3 level4 range az tap_c tap_r tap_s va istring vddr vssa staircase_dac
+
+* followers
+xfc tap_c ramp_c vbias_c vddr vssa miller_follower
+xfr tap_r vref vbias_r vddr vssa miller_follower
+xfs tap_s vrefc vbias_s vddr vssa miller_follower
+
+* fine ramp
+xcvf clk va iref_f vddr vssa cvf_reference
+xint iref_f run ramp_f vref vddr vssa fine_integrator
+.ends ramp_generator

@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete
+cases by hand and reported only faults they could show. A second reading of the plan and the
+specification added cases R1 to R5. Each row below gives the failing case, its severity, the fix
+and the test that covers it, with the result measured on the schematic (run named in the last
+column) or the reason it is still open.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 18 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test
+     - Result
+   * - 1
+     - Separate capacitor networks for the F and C paths give each path its own gain, so every
+       coarse boundary (C below, F above) steps by the gain difference: 0.5 LSB sigma at level 8,
+       1.1 LSB at level 16.
+     - serious
+     - One summing node X and one hold node H serve both comparators. The C path's half-step
+       offset is a compensating capacitor Cq on its reference node, moved from VREF to VREFC after
+       auto-zero.
+     - ``step`` (30 mismatch samples, level 16); ``convert16`` pairs 0.5 LSB either side of levels
+       4, 9 and 16
+     - RESULT_1
+   * - 2
+     - Staircase steps kick the live column line through Cc and Cx; the kicks build up to 5 to
+       13 mV, so coarse decisions at high N come early beyond the C path's cover.
+     - serious
+     - The pixel is sampled onto P (S_col and Cs, bottom-plate sampling) before each conversion.
+       Guard G = 4 for both paths.
+     - ``convert8`` and ``convert16`` inputs 3, 6 and 10 mV above levels 9 and 16
+     - RESULT_2
+   * - 3
+     - While H tracks, Ch couples RAMP_C to VREF across the bank, so a column's code moves with
+       the number of columns still tracking (about 3.5 LSB).
+     - serious
+     - VREF is driven like RAMP_C, within 0.1 LSB 7 ns after a step with all 256 columns
+       tracking. VREFC only feeds the compensating capacitors.
+     - ``crosstalk``: convert8's inputs with column 0 and the bank dark, then at full scale; codes
+       agree within 0.25 LSB
+     - RESULT_3
+   * - 4
+     - Parasitics at H and X make k smaller than the capacitor ratio, so the fine span falls 3 %
+       short (about 2 LSB at every boundary), and the MIM corner moves k.
+     - serious
+     - The C·V·f ratio is set for k as measured on the core; the fine span at H must stay within
+       0.4 % of dVc at every corner.
+     - ``core_k`` block bench (k and the fine span at H); the ``convert16`` boundary pairs
+     - RESULT_4
+   * - 5
+     - A late coarse decision needs a fast preamp, whose noise then fails the noise row.
+     - serious
+     - The preamps run wide in the coarse phase and narrow on HOLD; noise is estimated in the
+       fine-phase state.
+     - ``noise`` at 85 C; a transient showing that an input 6 mV below a level trips at that level
+     - RESULT_5
+   * - 6
+     - The reset conversion's C trip sat near count 64 with the window closing at 72, so a missed
+       reset C code leaves blind-zone signals without their reference.
+     - serious
+     - The auto-zero tap sits three quarters of a coarse step above level 0, so the reset's F
+       trip lands near 16 and its C trip near 48.
+     - ``convert8`` prints the reset's Y_F and Y_C (``reset_yf_min``, ``reset_yc_max``)
+     - RESULT_6
+   * - 7
+     - The CPU budget was spent by four benches before the others were counted.
+     - minor
+     - Ripple rows run inside convert8, step uses two columns, and the whole run is held to
+       180 CPU-minutes and 30 minutes on 8 cores.
+     - CPU of each bench, listed in the README
+     - RESULT_7
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 18 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test
+     - Result
+   * - R1
+     - Per-path CDS subtracts whole counts, so a fractional difference between the paths' reset
+       levels leaves up to 1 LSB of step at a boundary (0.2 or 0.8 LSB with random reset phase,
+       about 0.4 LSB sigma). The step bench reads analog trip times and cannot see it.
+     - serious
+     - Resolve both paths' trips below a count (the interpolating TDC), subtract, then round once;
+       measure the step from one column's code edges after CDS.
+     - none yet
+     - CASE_R1
+   * - R2
+     - A comparator decision that resolves late opens S_h while the staircase is moving to the
+       next level, so H keeps a voltage between levels and the code is off by up to 64 LSB.
+     - serious
+     - Resample COMP_F on the next rising edge before it drives HOLD, and start RAMP_F one coarse
+       step lower; or show that the latch resolves well inside the 5 ns before the staircase moves.
+     - none yet
+     - CASE_R2
+   * - R3
+     - Bright columns move their plates onto RAMP_F while darker columns are taking fine
+       decisions, so the darker column's trip can slip by up to two cycles.
+     - serious
+     - Move every plate to RAMP_F together after the last hold, with fine trips from a fixed
+       cycle.
+     - ``crosstalk`` run; an input set with another column's trip just after a bright column's
+       hold
+     - CASE_R3
+   * - R4
+     - A pixel beyond full scale never trips F in the coarse phase, so no code exists and a
+       cleared register reads black.
+     - serious
+     - If F has not tripped by the last coarse level the logic outputs 1023 with the overrange
+       flag.
+     - ``tests/test_logic.py`` (over-range cases of the column logic)
+     - CASE_R4
+   * - R5
+     - The ripple rows try one starting phase per frequency, and the code shift depends on it.
+     - moderate
+     - Run each frequency at two starting phases 90 degrees apart and take the worst of the pair
+       and their root sum of squares.
+     - ``convert8`` ripple rows
+     - CASE_R5

@@ -1,0 +1,137 @@
+"""Known answers for the project's measurements."""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from measure import codes, linearity, logic_log, noise, power, ripple, timing
+
+CASES = Path(__file__).parent / "cases"
+
+
+def records(name):
+    return logic_log.read((CASES / name).read_text())
+
+
+# logic log and code assembly
+
+def test_row_codes_known_answer():
+    (row,) = logic_log.rows(records("row_two_columns.log"), [0, 1])
+    assert codes.checked_code(*row[0]) == 491
+    assert codes.checked_code(*row[1]) == 265
+
+
+def test_swapped_flag_bit_is_caught():
+    reset, signal = logic_log.rows(records("row_two_columns.log"), [0, 1])[0][1]
+    swapped = logic_log.Conversion(**{**signal.__dict__, "flags": 2})
+    with pytest.raises(codes.CodeError):
+        codes.checked_code(reset, swapped)
+
+
+def test_flag_bits_read_in_their_places():
+    signal = records("row_two_columns.log")[3]
+    assert (signal.f_valid, signal.c_used) == (False, True)
+    assert (records("row_two_columns.log")[2].f_valid, records("row_two_columns.log")[2].c_used) == (True, False)
+
+
+def test_coarse_step_is_64_counts():
+    assert codes.path_code(10, 20, "F") - codes.path_code(9, 20, "F") == 64
+    assert codes.path_code(3, 40, "C") - codes.path_code(3, 40, "F") == 32
+
+
+def test_overrange_reads_full_scale():
+    reset = logic_log.parse_line("larquant col=0 conv=reset start_ns=0 ready_ns=750 n=1 yf=16 yc=48 flags=3 overrange=0 reset_miss=0 code=48 code_f=48 code_c=48")
+    signal = logic_log.parse_line("larquant col=0 conv=signal start_ns=0 ready_ns=750 n=-1 yf=-1 yc=-1 flags=0 overrange=1 reset_miss=0 code=1023 code_f=0 code_c=0")
+    assert codes.checked_code(reset, signal) == 1023
+
+
+def test_garbled_log_fails():
+    with pytest.raises(logic_log.LogError):
+        records("row_garbled.log")
+
+
+def test_row_cut_short_fails():
+    with pytest.raises(logic_log.LogError):
+        logic_log.rows(records("row_cut_short.log"), [0, 1])
+
+
+def test_empty_log_fails():
+    with pytest.raises(logic_log.LogError):
+        logic_log.read("ngspice ran, and the logic printed nothing\n")
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        (tmp_path / "run.log").read_text()
+
+
+# straight line and order
+
+def test_fit_known_line():
+    inputs = [0.1, 0.2, 0.3, 0.4]
+    assert linearity.fit_line(inputs, [2 * x * 1280 + 5 for x in inputs]) == pytest.approx((2560, 5))
+
+
+def test_error_max_sees_one_bent_code():
+    inputs = [0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]
+    line = [1280 * x for x in inputs]
+    bent = line[:]
+    bent[4] += 2.0
+    error = linearity.error_max_lsb(inputs, bent)
+    assert 1.5 < error < 2.0
+    assert linearity.error_max_lsb(inputs, line) == pytest.approx(0, abs=1e-9)
+
+
+def test_order_errors_both_orders():
+    assert linearity.order_errors([0.1, 0.2, 0.3], [10, 30, 20]) == 1
+    assert linearity.order_errors([0.3, 0.2, 0.1], [20, 30, 10]) == 1
+    assert linearity.order_errors([0.1, 0.2, 0.3], [10, 20, 30]) == 0
+
+
+def test_fit_refuses_too_few_or_nan():
+    with pytest.raises(linearity.FitError):
+        linearity.fit_line([0.1, 0.2], [1, 2])
+    with pytest.raises(linearity.FitError):
+        linearity.fit_line([0.1, 0.2, 0.3], [1, math.nan, 3])
+
+
+# time, power, ripple, noise
+
+def test_conversion_time_picks_longest_and_catches_swapped_edges():
+    rows = records("row_two_columns.log")
+    assert timing.conversion_max_us(rows) == pytest.approx(0.75)
+    late = logic_log.Conversion(**{**rows[0].__dict__, "ready_ns": 1100.0})
+    assert timing.conversion_max_us([late, rows[1]]) == pytest.approx(0.84)
+    assert timing.conversion_max_us([rows[1], late]) == pytest.approx(0.84)
+    swapped = logic_log.Conversion(**{**rows[0].__dict__, "start_ns": 1010.0, "ready_ns": 260.0})
+    with pytest.raises(ValueError):
+        timing.conversion_max_us([swapped])
+
+
+def test_column_power_known_answer_and_sign():
+    assert power.column_power_uw(1.8, 29e-6, 2.8, 5e-6) == pytest.approx(66.2)
+    with pytest.raises(ValueError):
+        power.column_power_uw(1.8, -29e-6, 2.8, 5e-6)
+    assert power.ramp_power_mw(3.3, 18e-3) == pytest.approx(59.4)
+
+
+def test_ripple_shift_both_orders():
+    assert ripple.shift_max_lsb([10, 20, 30], [10, 22, 29]) == 2
+    assert ripple.shift_max_lsb([10, 22, 29], [10, 20, 30]) == 2
+    with pytest.raises(ValueError):
+        ripple.shift_max_lsb([10, 20], [10])
+    assert ripple.worst_phase_shift(0.6, 0.8) == pytest.approx(1.0)
+
+
+def test_noise_sum_known_answer():
+    assert noise.one_conversion_uv({"a": 3.0, "b": 4.0}) == pytest.approx(5.0)
+    assert noise.cds_uv({"a": 3.0, "b": 4.0}) == pytest.approx(5.0 * math.sqrt(2))
+    assert noise.ktc_uv(200e-15, 358.15) == pytest.approx(157.2, rel=0.01)
+    with pytest.raises(ValueError):
+        noise.one_conversion_uv({"a": -1.0})
+
+
+def test_records_of_the_logic_deck_assemble_to_its_codes():
+    (row,) = logic_log.rows(records("logic_cosim_tt.log"), list(range(8)))
+    assert [codes.checked_code(*row[col]) for col in range(8)] == [493, 265, 1023, 0, 1023, 1023, 1023, 1023]

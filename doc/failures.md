@@ -1,0 +1,130 @@
+# Design failures
+
+Each entry is a failure met while the channel was designed, with its cause and its fix. Runs are
+schematic simulations at the corner named, unless the entry says otherwise.
+
+## Logic
+
+**`release` is a SystemVerilog keyword.** The hold_control input of that name cannot be a port.
+The RTL calls it `hold_release`, and the decks and analog blocks keep the node name `release`.
+
+**Icarus and constant selects in `always_comb`.** Icarus 13 warns that constant bit selects of a
+variable written in the same block are not fully supported. The selects moved into continuous
+assigns.
+
+**`$isunknown` inside an `if` is always true in Icarus.** A testbench counting unknown outputs with
+it flagged every check. Unknowns are counted with `(^x) === 1'bx`.
+
+**d_cosim port width and bit order.** The Icarus shim keeps each port in one 32-bit word, so the
+wrapper takes at most 10 columns. The first node of a d_cosim vector is the port's most significant
+bit.
+
+**Two Icarus releases on the machine.** /usr/bin/iverilog (12.0) writes images that ngspice's libvvp
+(13.0) refuses. The Makefile relies on PATH, where /usr/local/bin comes first.
+
+**A stale comp_f set the hold at the first coarse edge.** hold_control sets on any comp_f while
+coarse is high, and comp_f still held a random decision from auto-zero, where X sits on the
+threshold. The sequencer now keeps the staircase at level 0 outside sampling, so the decision before
+each conversion is a clear "below".
+
+**Column line still falling at the signal sample.** With the transfer after the reset conversion
+and a 12-cycle sample, a 0.8 V step on the 2 pF line (5 uA load, 2.5 V/us) could not settle. The
+bench pixel now transfers at count 62 of the reset conversion, after its trips, and the signal is
+sampled for 34 cycles. The row grew from 191 to 213 cycles.
+
+## Column
+
+**First-stage gain lower than gm R_L.** With R_L returned to the mirror gate, half its current comes
+back through the mirror, so the gain is gm R_L / 2 (about 3 instead of 10).
+
+**Latch hysteresis of about 20 mV.** The NAND output latch hung on the StrongARM nodes and loaded the
+two sides unequally, so the fine trip came 4 counts after the preamp crossed. Inverters now separate
+the latch from a NOR output latch.
+
+**Late coarse decision at 3 mV overdrive.** Long-channel second-stage loads gave a slow pole, and the
+latch inputs kicked the second-stage outputs by 0.2 V every clock. The loads are short diodes with
+most of the current from mirrored sources, and the latch inputs are minimum size.
+
+**Charge from the column switch moved the reset trip by 6 counts.** S_col (NMOS 1 um, LVT PMOS 2 um)
+left 4.4 mV on P, depending on the level. Both halves are now 0.5 um wide.
+
+**C path 44 counts after F instead of 32, and lost at ff_hot.** The second stage compared the first
+stage's output with R, so a step on R moved the threshold by (1 + 1/A1) times the step, and A1 moves
+with the corner: at ff_hot the reset's C trip fell past count 72. The first stage is now symmetric and
+the second stage compares its two outputs, so the VREFC step moves the threshold by the step itself.
+The reset's C trip lands at count 50 to 52 at every corner run.
+
+**Comparator noise 234 uV at X against about 60.** 140 uV of it was first-stage tail noise, turned
+into output noise by R_L returned to the mirror node and the 45 mV imbalance it left at auto-zero.
+The symmetric first stage (LVT pair 8/0.5 um, 8 uA tail, diode loads, a cross-coupled pair switched
+in by narrow for the fine-phase gain) and a separate auto-zero amplifier brought it to 124 uV.
+Two further attempts (10 uA and W = 12; then a larger band-limit capacitor) reached 108 and 85 uV
+but moved the codes by 1.6 to 5.5 LSB, with causes not found, and were not kept. The noise row is
+still open at 457 uV.
+
+**S_h opened 1.3 ns after the deciding edge.** The long-channel buffers in hold_control set the
+delay by gate speed (1.0 ns at ff_hot, 3.5 ns at ss_cold). They are minimum length now, and the
+comparator's output latch waits on a pull-down fed by about 20 uA from vbn, a C V / I delay that
+follows the reference rather than the process. S_h opens 2.2 to 3.6 ns after the edge at all three
+corners.
+
+**Coarse decision one level late at ss_cold.** At 0.85 V both halves of S_h are weak at 1.62 V and
+-20 C, and X was still below the threshold at the deciding edge. S_h is 2.5 times wider, with small
+dummies on H against the extra charge, Ch is 7.5 um to keep k at 0.558, and the first-stage diodes
+are wider for a faster wide mode.
+
+## Ramp generator
+
+**Staircase settling limited by the string.** The RAMP_C follower alone settles a 50 mV step into
+50 pF to 45 uV in 7 ns. Fed through the tap multiplexer it settles only to about 1.6 mV, because
+each level change kicks every tap of the current-fed string. Open.
+
+**Slow tail from the string current mirror.** The multiplexer's kicks coupled through the mirror's
+gate-drain capacitance onto the 10 uA mirror gate. A cascode on the string source cut the 10 ns tail
+from 1.0 mV to 0.16 mV.
+
+**VREF kicked through the string.** VREF taken straight from its tap showed every staircase kick.
+It now passes a 110 ns low-pass inside staircase_dac.
+
+**Fine span 6.8 % long.** The switched capacitor's top-plate parasitics add to Cs. A trim factor on
+Cint, beside k, absorbs it at typical.
+
+**Integrator start offset of 1.29 mV.** A systematic offset of the integrator's amplifier (output
+device and mirror at different Vds). The output device was made 10 % wider.
+
+**Range B fine span 3.8 % long against range A.** The C·V·f amplifier's output moves 0.43 V between
+ranges, which left 3 mV and 7 mV of offset. Longer devices and cascodes brought it to 18 uV; the span
+ratio is now within 0.6 %, still outside the 0.4 % budget.
+
+**Ramp power 68 mW against 60.** The follower and buffer bias currents were trimmed (RAMP_C
+output stage 7.2 mA, VREF 26 uA of bias, VREFC 2.5 uA, vx buffer 0.5 mA): 58.8 mW at tt, still
+68.7 mW at ff_hot.
+
+**Start-up held up by filters.** The VREF tap filter (first 200 ns) and later the C·V·f amplifier's
+ripple on the Va tap kept references from settling within 2 us. The VREF filter is 110 ns and Va has
+its own 90 ns filter inside cvf_reference. Start-up is 1.45 us.
+
+## Channel
+
+**The first channel run lost every reset conversion.** Two causes. The C·V·f loop starts from zero
+current at the operating point, where the clock is still, and its fine ramp ran up to 60 % fast
+for the first 600 ns of the first conversion; a later ramp in the same block bench was straight to
+0.3 %. The channel decks now hold the logic in reset for 1.5 us. The dac bridges also drove their
+mid-rail undefined level before the logic's first event, so the operating point had every switch
+half on; each bridge now drives the reset state (the tap, az, sample and release high).
+
+**A RAMP_F lead for the comparator's delay.** The first comparator took about 9 counts to show a
+fine trip in its narrow state, which moved every fine trip towards the window's end. A lead of 8
+cycles for RAMP_F was tried in the sequencer. The reworked comparator decides within a count, so the
+lead was taken out again.
+
+## Benches
+
+**Step bench read clock kicks as trips.** The comparator outputs only change on clock edges, and
+the first-stage output crosses R at each latch kick when the overdrive is small. The step bench now
+reads X against a fixed level near each comparator's threshold, and a two-column run at 2130 ns is
+measured by measure/step.py.
+
+**Transient step limit.** `.tran 0.1n` also caps ngspice's largest step at 0.1 ns, which made the
+channel decks ten times slower. The decks use `.tran 1n`; edges and latch decisions still get short
+steps from the error control.
