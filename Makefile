@@ -17,7 +17,7 @@ LINT_SCRIPT = read_slang $(LOGIC_SOURCES) --top larquant_logic; \
 	select -assert-none t:$$_DLATCH* t:$$_SR_*; \
 	stat
 
-.PHONY: setup rtl lint decks test convert16 signoff crosstalk
+.PHONY: setup rtl lint decks test convert16 signoff convert8 crosstalk
 
 PYTHON ?= python3
 
@@ -57,6 +57,10 @@ signoff: setup rtl
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; done
 
-# Crosstalk run, too long for CI: convert8's inputs with column 0 dark, then at full scale
+# Channel runs too long for CI: the eight inputs at every corner on both ranges, with ripple rows
+convert8: setup rtl
+	signoff sim benches/sweeps.toml convert8 --corner tt,ss_cold,ff_hot
+
+# convert8's inputs with column 0 dark, then at full scale
 crosstalk: setup rtl
 	signoff sim benches/sweeps.toml crosstalk --corner tt

@@ -30,7 +30,7 @@ Findings of the plan review
        auto-zero.
      - ``step`` (30 mismatch samples, level 16); ``convert16`` pairs 0.5 LSB either side of levels
        4, 9 and 16
-     - RESULT_1
+     - Open. ``step`` runs 30 fixed-seed samples from analog trip times; two samples gave -5.0 and +2.1 LSB against 0.3 LSB sigma, because the comparators' coarse-phase offset left after auto-zero moves a column's boundary. The convert16 pairs: CONVERT16_PAIRS
    * - 2
      - Staircase steps kick the live column line through Cc and Cx; the kicks build up to 5 to
        13 mV, so coarse decisions at high N come early beyond the C path's cover.
@@ -38,7 +38,7 @@ Findings of the plan review
      - The pixel is sampled onto P (S_col and Cs, bottom-plate sampling) before each conversion.
        Guard G = 4 for both paths.
      - ``convert8`` and ``convert16`` inputs 3, 6 and 10 mV above levels 9 and 16
-     - RESULT_2
+     - Inputs are in place (convert8 and convert16). convert8 runs as ``make convert8`` and was not completed in this work, so the early-decision cover at ss_cold and ff_hot is not shown yet.
    * - 3
      - While H tracks, Ch couples RAMP_C to VREF across the bank, so a column's code moves with
        the number of columns still tracking (about 3.5 LSB).
@@ -47,7 +47,7 @@ Findings of the plan review
        tracking. VREFC only feeds the compensating capacitors.
      - ``crosstalk``: convert8's inputs with column 0 and the bank dark, then at full scale; codes
        agree within 0.25 LSB
-     - RESULT_3
+     - The crosstalk deck is built (``make crosstalk``, too long for CI) and was not completed in this work. VREF still moves 2 to 3 mV at each staircase step with the bank tracking.
    * - 4
      - Parasitics at H and X make k smaller than the capacitor ratio, so the fine span falls 3 %
        short (about 2 LSB at every boundary), and the MIM corner moves k.
@@ -55,14 +55,14 @@ Findings of the plan review
      - The C·V·f ratio is set for k as measured on the core; the fine span at H must stay within
        0.4 % of dVc at every corner.
      - ``core_k`` block bench (k and the fine span at H); the ``convert16`` boundary pairs
-     - RESULT_4
+     - ``benches/blocks/core_k.sp``: k = 0.558 and the fine span at H 0.04 % short at tt (schematic). Not run at the other corners, nor on an extracted core, which is not drawn yet.
    * - 5
      - A late coarse decision needs a fast preamp, whose noise then fails the noise row.
      - serious
      - The preamps run wide in the coarse phase and narrow on HOLD; noise is estimated in the
        fine-phase state.
      - ``noise`` at 85 C; a transient showing that an input 6 mV below a level trips at that level
-     - RESULT_5
+     - The comparator narrows on HOLD. ``noise`` gives 457 uV at tt, 476 at ss_cold and 484 at ff_hot (limit 400), so the row is open. At ss_cold an input 3 mV (at X) above a level trips at that level in the column bench.
    * - 6
      - The reset conversion's C trip sat near count 64 with the window closing at 72, so a missed
        reset C code leaves blind-zone signals without their reference.
@@ -70,14 +70,14 @@ Findings of the plan review
      - The auto-zero tap sits three quarters of a coarse step above level 0, so the reset's F
        trip lands near 16 and its C trip near 48.
      - ``convert8`` prints the reset's Y_F and Y_C (``reset_yf_min``, ``reset_yc_max``)
-     - RESULT_6
+     - The reset lands with its F trip at count 19 and its C trip at 51 in the column bench at every corner run, and at 26 and 57 in the channel at tt. convert8 prints ``reset_yf_min`` and ``reset_yc_max``, but it is a make target that was not completed here, so range B is not shown yet.
    * - 7
      - The CPU budget was spent by four benches before the others were counted.
      - minor
      - Ripple rows run inside convert8, step uses two columns, and the whole run is held to
        180 CPU-minutes and 30 minutes on 8 cores.
      - CPU of each bench, listed in the README
-     - RESULT_7
+     - One channel row costs about 15 CPU-minutes with KLU, three times the plan. convert8 (about 55 CPU-minutes a range A corner) and crosstalk therefore run as make targets, outside CI. Each bench's CPU is in the README.
 
 Cases of the second reading
 ---------------------------
@@ -100,7 +100,7 @@ Cases of the second reading
      - Resolve both paths' trips below a count (the interpolating TDC), subtract, then round once;
        measure the step from one column's code edges after CDS.
      - none yet
-     - CASE_R1
+     - Still open and listed in signoff/pending (``case_r1_quantized_cds``). The TDC is later work.
    * - R2
      - A comparator decision that resolves late opens S_h while the staircase is moving to the
        next level, so H keeps a voltage between levels and the code is off by up to 64 LSB.
@@ -108,7 +108,7 @@ Cases of the second reading
      - Resample COMP_F on the next rising edge before it drives HOLD, and start RAMP_F one coarse
        step lower; or show that the latch resolves well inside the 5 ns before the staircase moves.
      - none yet
-     - CASE_R2
+     - Still open and listed (``case_r2_late_decision``). In the channel, S_h opens 2.2 to 3.6 ns after the deciding edge, and the next level reaches RAMP_C about 6.5 ns after it, but the latch's resolution time has not been measured.
    * - R3
      - Bright columns move their plates onto RAMP_F while darker columns are taking fine
        decisions, so the darker column's trip can slip by up to two cycles.
@@ -117,7 +117,7 @@ Cases of the second reading
        cycle.
      - ``crosstalk`` run; an input set with another column's trip just after a bright column's
        hold
-     - CASE_R3
+     - Still open and listed (``case_r3_plate_crosstalk``). The plates still move at each column's own hold.
    * - R4
      - A pixel beyond full scale never trips F in the coarse phase, so no code exists and a
        cleared register reads black.
@@ -125,11 +125,11 @@ Cases of the second reading
      - If F has not tripped by the last coarse level the logic outputs 1023 with the overrange
        flag.
      - ``tests/test_logic.py`` (over-range cases of the column logic)
-     - CASE_R4
+     - Fixed in the logic: over range outputs 1023 with the overrange flag (``tests/test_logic.py``). No transistor run on range B with an over-range input yet.
    * - R5
      - The ripple rows try one starting phase per frequency, and the code shift depends on it.
      - moderate
      - Run each frequency at two starting phases 90 degrees apart and take the worst of the pair
        and their root sum of squares.
      - ``convert8`` ripple rows
-     - CASE_R5
+     - Still open and listed (``case_r5_ripple_phase``): each frequency runs at one starting phase, because a second phase adds a channel row per frequency and corner.

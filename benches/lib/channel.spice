@@ -69,7 +69,10 @@ vsupply_p vpix_src 0 {vpix}
 rsupply_p vpix_src vpix 2
 cdecouple_a vdda 0 1n
 cdecouple_r vddr 0 1n
-vclock clk_src 0 PULSE(0 {vdd} 5n 100p 100p 4.9n 10n)
+* The staircase moves on the falling edge and needs about 5 ns through the DAC and its follower
+* before X settles, so the clock is low for 6 ns and high for 4 ns: the comparators decide 6 ns
+* after each level change, and S_h still opens before the next one.
+vclock clk_src 0 PULSE(0 {vdd} 6n 100p 100p 3.9n 10n)
 rclock clk_src clk 50
 iref vdda iref 10u
 * Reset is held for 1.5 us: the C.V.f loop starts from zero current at the operating point

@@ -113,6 +113,15 @@ for the first 600 ns of the first conversion; a later ramp in the same block ben
 mid-rail undefined level before the logic's first event, so the operating point had every switch
 half on; each bridge now drives the reset state (the tap, az, sample and release high).
 
+**Reset conversions still decided one level late.** With the warm-up in place the reset's
+coarse decision still came at level 2, so its fine trips fell past the window. The staircase
+reaches RAMP_C through the level shifters, the decoder, the tap multiplexer and the follower:
+RAMP_C starts to move about 2.5 ns after the falling edge and needs another 2.5 ns to rise, so X
+was still rising at the rising edge 5 ns after the step and the F comparator's second stage crossed
+zero right at the edge. Comparator C, a half step lower, did trip. The bench clock is now low for
+6 ns and high for 4 ns, so the comparators decide 6 ns after each level change, and S_h (2.2 to
+3.6 ns after the decision) still opens before the next change reaches RAMP_C.
+
 **A RAMP_F lead for the comparator's delay.** The first comparator took about 9 counts to show a
 fine trip in its narrow state, which moved every fine trip towards the window's end. A lead of 8
 cycles for RAMP_F was tried in the sequencer. The reworked comparator decides within a count, so the
