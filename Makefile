@@ -50,6 +50,7 @@ test: setup rtl
 # Main job: the sixteen-input conversion at typical, with its codes
 convert16: setup rtl
 	signoff sim signoff/larquant.toml convert16 --corner tt
+	@grep -h "^codes" build/signoff/larquant.sim.convert16/spec/convert16/tt/post.log
 
 # Every configuration, as CI runs it
 signoff: setup rtl

@@ -22,7 +22,8 @@ def assemble(reset, signal):
         return FULL_SCALE, 0, 1, 0
     path = "F" if signal.f_valid else "C" if signal.c_used else None
     if path is None:
-        return 0, 0, 0, 1
+        # neither comparator tripped in the window: the logic gives code 0 and no flag
+        return 0, 0, 0, 0
     reset_found = reset.f_valid if path == "F" else reset.c_found
     if not reset_found:
         return 0, signal.flags, 0, 1

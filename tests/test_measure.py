@@ -135,3 +135,12 @@ def test_noise_sum_known_answer():
 def test_records_of_the_logic_deck_assemble_to_its_codes():
     (row,) = logic_log.rows(records("logic_cosim_tt.log"), list(range(8)))
     assert [codes.checked_code(*row[col]) for col in range(8)] == [493, 265, 1023, 0, 1023, 1023, 1023, 1023]
+
+
+def test_signal_without_a_trip_reads_zero_with_no_flag():
+    reset = logic_log.parse_line("larquant col=0 conv=reset start_ns=0 ready_ns=750 n=1 yf=25 yc=56 flags=3 overrange=0 reset_miss=0 code=39 code_f=39 code_c=40")
+    signal = logic_log.parse_line("larquant col=0 conv=signal start_ns=0 ready_ns=750 n=5 yf=-1 yc=-1 flags=0 overrange=0 reset_miss=0 code=0 code_f=0 code_c=0")
+    assert codes.checked_code(reset, signal) == 0
+    flagged = logic_log.Conversion(**{**signal.__dict__, "reset_miss": 1})
+    with pytest.raises(codes.CodeError):
+        codes.checked_code(reset, flagged)

@@ -32,7 +32,45 @@ interpolating TDC of that paper is later work.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (leaf cells with junction areas and estimated wire
+loads; no layout is drawn yet). "CI" is `signoff run signoff/larquant.toml` on a clean clone;
+"block bench" is a `signoff sim` run of the deck named, at the corner named.
+
+| specification row | limit | result | run |
+|---|---|---|---|
+| typical_linearity (convert16.error_max_lsb) | 1 LSB | C16_ERROR | convert16, tt |
+| typical_order (convert16.order_errors) | 0 | C16_ORDER | convert16, tt |
+| typical_conversion_time (convert16.conversion_max_us) | 0.8 us | C16_TIME | convert16, tt |
+| column_power (convert16.column_power_uw) | 80 uW | C16_POWER | convert16, tt |
+| ramp power (convert16.ramp_power_mw, reported) | 60 mW budget | C16_RAMP | convert16, tt |
+| corner_linearity, corner_conversion_time, ripple rows | 1.5 LSB, 0.8 us, 1 LSB | not run to the end | convert8 is `make convert8`, outside CI |
+| coarse_step_sigma (step.step_error_lsb) | 0.3 LSB sigma | STEP_SIGMA | step, tt, 30 samples |
+| input_noise (noise.input_noise_uv) | 400 uV | 457 (tt), 476 (ss_cold), 484 (ff_hot), unmet | noise, 85 C |
+| loop_stability (stability.pm_min_deg) | 60 deg | 64.3 (tt), 67.4 (ss_cold), 61.4 (ff_hot) | stability |
+| ramp_startup (startup.settle_us) | 2 us | 1.45 (tt), 2.11 (ss_cold, unmet), 1.11 (ff_hot) | startup |
+| model rows, logic bench, reset test and flow | | not built | |
+
+Unmet rows and every part not yet built are listed with their reasons in `signoff/pending`, which CI
+prints. The design review and its cases are in `doc/design_review.rst`, and the failures met on the
+way in `doc/failures.md`.
+
+## How the benches run the channel
+
+The channel decks (`benches/make_decks.py` writes convert16, convert8 and crosstalk) put the eight
+columns, the ramp generator and a lumped bank for the other 248 columns on shared ramps, with the
+SystemVerilog logic in the loop through ngspice's d_cosim (Icarus). The bench pixel is a 5 V source
+follower on 2.8 V with a 2 pF column line, the clock enters through 50 ohm with 100 ps edges, and
+every supply has a source resistance. A few choices of the benches need to be known:
+
+| choice | reason |
+|---|---|
+| the logic is held in reset for the first 1.5 us | the C·V·f loop starts from zero current at the operating point and needs about 1.2 us |
+| the clock is low for 6 ns and high for 4 ns | the staircase needs about 5 ns through the DAC and its follower before the comparators decide |
+| the pixel transfers at count 62 of the reset conversion | the column line can fall 0.8 V (5 uA into 2 pF) and settle before the signal sample ends |
+| `.options klu reltol=3e-3` | 40 % less run time for the 1,900-device channel; a column run at both tolerances gave the same codes |
+
+A row is 213 cycles: auto-zero and sampling (cycles 0 to 22), the reset conversion (26 to 100), the
+signal sample (101 to 134) and the signal conversion (138 to 212).
 
 ## Commands
 
@@ -43,6 +81,7 @@ make convert16     # the main job: sixteen inputs through the whole channel at t
 make test          # the project's tests (pytest: measurements, logic in Icarus, generated files)
 ```
 
+`make convert8` and `make crosstalk` run the channel benches that are too long for CI.
 `make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does
 (`.ci/run`). `signoff` is a tool that the project needs and does not contain: it judges the
 benches against the locked limits of the specification. Its last line is the verdict, and only
@@ -63,4 +102,17 @@ benches against the locked limits of the specification. Its last line is the ver
 
 ## Bench CPU
 
-CPU_TABLE
+CPU of one run of each bench, one thread, from the runs named above. Several runs share the
+8 cores in CI, which slows each heavy run by up to about two times.
+
+| bench | simulated | CPU |
+|---|---|---|
+| convert16 | 1.5 us warm-up and two rows, 5.76 us | C16_CPU |
+| step | 2.14 us, two columns and bench ramps, per sample | about 1.8 min (30 samples) |
+| noise | .ac and .noise | about 10 s a corner |
+| stability | .ac | about 3 s a corner |
+| startup | 3 us from power-up | STARTUP_CPU |
+| convert8 (make convert8) | range A 7.9 us, range B 3.6 us | not run to the end; about 55 and 27 min expected from the channel's rate |
+| crosstalk (make crosstalk) | 5.8 us | not run to the end |
+
+The whole CI run took CI_WALL of wall time on 8 cores, against an aim of 30 minutes.
