@@ -30,7 +30,7 @@ Findings of the plan review
        auto-zero.
      - ``step`` (30 mismatch samples, level 16); ``convert16`` pairs 0.5 LSB either side of levels
        4, 9 and 16
-     - Open. ``step`` runs 30 fixed-seed samples from analog trip times; two samples gave -5.0 and +2.1 LSB against 0.3 LSB sigma, because the comparators' coarse-phase offset left after auto-zero moves a column's boundary. The convert16 pairs: CONVERT16_PAIRS
+     - Open. ``step`` runs 30 fixed-seed samples from analog trip times: 3.0 LSB sigma over the 22 samples that converted, against 0.3, and 8 samples lost a trip. The comparators' coarse-phase offset left after auto-zero moves a column's boundary. The convert16 pairs do not show the boundary step yet: at tt many coarse decisions come one level late in the channel (typical_linearity in signoff/pending).
    * - 2
      - Staircase steps kick the live column line through Cc and Cx; the kicks build up to 5 to
        13 mV, so coarse decisions at high N come early beyond the C path's cover.

@@ -38,13 +38,15 @@ loads; no layout is drawn yet). "CI" is `signoff run signoff/larquant.toml` on a
 
 | specification row | limit | result | run |
 |---|---|---|---|
-| typical_linearity (convert16.error_max_lsb) | 1 LSB | C16_ERROR | convert16, tt |
-| typical_order (convert16.order_errors) | 0 | C16_ORDER | convert16, tt |
-| typical_conversion_time (convert16.conversion_max_us) | 0.8 us | C16_TIME | convert16, tt |
-| column_power (convert16.column_power_uw) | 80 uW | C16_POWER | convert16, tt |
-| ramp power (convert16.ramp_power_mw, reported) | 60 mW budget | C16_RAMP | convert16, tt |
+| typical_linearity (convert16.error_max_lsb) | 1 LSB | 569, unmet: three inputs give no code | convert16, tt |
+| typical_order (convert16.order_errors) | 0 | 13, unmet | convert16, tt |
+| typical_conversion_time (convert16.conversion_max_us) | 0.8 us | 0.746, met | convert16, tt |
+| column_power (convert16.column_power_uw) | 80 uW | 69.5, met | convert16, tt |
+| ramp power (convert16.ramp_power_mw, reported) | 60 mW budget | 58.8 | convert16, tt |
+| codes of the sixteen inputs | | row 0: 0 537 983 6 0 722 912 1022; row 1: 207 536 983 99 339 0 810 990 | convert16, tt |
+| the inputs, in LSB of range A | | row 0: 207.5 527.5 975.5 6 444.4 712 902 1015; row 1: 208.5 528.5 976.5 100.3 333.3 640.7 800.2 983.7 | |
 | corner_linearity, corner_conversion_time, ripple rows | 1.5 LSB, 0.8 us, 1 LSB | not run to the end | convert8 is `make convert8`, outside CI |
-| coarse_step_sigma (step.step_error_lsb) | 0.3 LSB sigma | STEP_SIGMA | step, tt, 30 samples |
+| coarse_step_sigma (step.step_error_lsb) | 0.3 LSB sigma | 3.0 LSB sigma over the 22 samples that converted; 8 of 30 samples lost a trip, unmet | step, tt, 30 samples |
 | input_noise (noise.input_noise_uv) | 400 uV | 457 (tt), 476 (ss_cold), 484 (ff_hot), unmet | noise, 85 C |
 | loop_stability (stability.pm_min_deg) | 60 deg | 64.3 (tt), 67.4 (ss_cold), 61.4 (ff_hot) | stability |
 | ramp_startup (startup.settle_us) | 2 us | 1.45 (tt), 2.11 (ss_cold, unmet), 1.11 (ff_hot) | startup |
@@ -107,11 +109,11 @@ CPU of one run of each bench, one thread, from the runs named above. Several run
 
 | bench | simulated | CPU |
 |---|---|---|
-| convert16 | 1.5 us warm-up and two rows, 5.76 us | C16_CPU |
-| step | 2.14 us, two columns and bench ramps, per sample | about 1.8 min (30 samples) |
+| convert16 | 1.5 us warm-up and two rows, 5.76 us | 59 CPU-minutes (with other runs on the cores) |
+| step | 2.14 us, two columns and bench ramps, per sample | 1.8 min alone, about 2.7 min in CI (30 samples) |
 | noise | .ac and .noise | about 10 s a corner |
 | stability | .ac | about 3 s a corner |
-| startup | 3 us from power-up | STARTUP_CPU |
+| startup | 3 us from power-up | 210 to 226 s a corner (CI) |
 | convert8 (make convert8) | range A 7.9 us, range B 3.6 us | not run to the end; about 55 and 27 min expected from the channel's rate |
 | crosstalk (make crosstalk) | 5.8 us | not run to the end |
 

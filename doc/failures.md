@@ -122,6 +122,14 @@ zero right at the edge. Comparator C, a half step lower, did trip. The bench clo
 6 ns and high for 4 ns, so the comparators decide 6 ns after each level change, and S_h (2.2 to
 3.6 ns after the decision) still opens before the next change reaches RAMP_C.
 
+**Signal conversions one level late (open).** With the reset converting, the first convert16 row
+at tt still took many signal coarse decisions one level late: an input 19.6 counts below level 8
+held level 9. Each late decision moves the fine trip by 64 counts, to the window's end or past it,
+so those inputs read 7 to 10 LSB high or give no code at all. The staircase's slow arrival
+through the DAC and the follower leaves the comparator too little overdrive at the decision; the
+8 spare fine cycles cover only inputs within 8 counts of a level. The fix is in the ramp generator
+(RAMP_C within 0.1 LSB well before the decision) and is not done.
+
 **A RAMP_F lead for the comparator's delay.** The first comparator took about 9 counts to show a
 fine trip in its narrow state, which moved every fine trip towards the window's end. A lead of 8
 cycles for RAMP_F was tried in the sequencer. The reworked comparator decides within a count, so the
