@@ -33,23 +33,23 @@ interpolating TDC of that paper is later work.
 ## Results
 
 Every figure below is from the schematic (leaf cells with junction areas and estimated wire
-loads; no layout is drawn yet). "CI" is `signoff run signoff/larquant.toml` on a clean clone;
-"block bench" is a `signoff sim` run of the deck named, at the corner named.
+loads; no layout is drawn yet). "CI" is `signoff run signoff/larquant.toml` on a clean clone, and
+"sim" is `signoff sim signoff/larquant.toml BENCH` at the corners named.
 
 | specification row | limit | result | run |
 |---|---|---|---|
-| typical_linearity (convert16.error_max_lsb) | 1 LSB | 569, unmet: three inputs give no code | convert16, tt |
-| typical_order (convert16.order_errors) | 0 | 13, unmet | convert16, tt |
-| typical_conversion_time (convert16.conversion_max_us) | 0.8 us | 0.746, met | convert16, tt |
-| column_power (convert16.column_power_uw) | 80 uW | 69.5, met | convert16, tt |
-| ramp power (convert16.ramp_power_mw, reported) | 60 mW budget | 58.8 | convert16, tt |
-| codes of the sixteen inputs | | row 0: 0 537 983 6 0 722 912 1022; row 1: 207 536 983 99 339 0 810 990 | convert16, tt |
+| typical_linearity (convert16.error_max_lsb) | 1 LSB | 569, unmet: three inputs give no code | convert16 sim, tt |
+| typical_order (convert16.order_errors) | 0 | 13, unmet | convert16 sim, tt |
+| typical_conversion_time (convert16.conversion_max_us) | 0.8 us | 0.746, met | convert16 sim, tt |
+| column_power (convert16.column_power_uw) | 80 uW | 69.5, met | convert16 sim, tt |
+| ramp power (convert16.ramp_power_mw, reported) | 60 mW budget | 58.8 | convert16 sim, tt |
+| codes of the sixteen inputs | | row 0: 0 537 983 6 0 722 912 1022; row 1: 207 536 983 99 339 0 810 990 | convert16 sim, tt |
 | the inputs, in LSB of range A | | row 0: 207.5 527.5 975.5 6 444.4 712 902 1015; row 1: 208.5 528.5 976.5 100.3 333.3 640.7 800.2 983.7 | |
 | corner_linearity, corner_conversion_time, ripple rows | 1.5 LSB, 0.8 us, 1 LSB | not run to the end | convert8 is `make convert8`, outside CI |
-| coarse_step_sigma (step.step_error_lsb) | 0.3 LSB sigma | 3.0 LSB sigma over the 22 samples that converted; 8 of 30 samples lost a trip, unmet | step, tt, 30 samples |
-| input_noise (noise.input_noise_uv) | 400 uV | 457 (tt), 476 (ss_cold), 484 (ff_hot), unmet | noise, 85 C |
-| loop_stability (stability.pm_min_deg) | 60 deg | 64.3 (tt), 67.4 (ss_cold), 61.4 (ff_hot) | stability |
-| ramp_startup (startup.settle_us) | 2 us | 1.45 (tt), 2.11 (ss_cold, unmet), 1.11 (ff_hot) | startup |
+| coarse_step_sigma (step.step_error_lsb) | 0.3 LSB sigma | 3.0 LSB sigma over the 22 samples that converted; 8 of 30 samples lost a trip, unmet | step CI, tt, 30 samples |
+| input_noise (noise.input_noise_uv) | 400 uV | 457 (tt), 476 (ss_cold), 484 (ff_hot), unmet | noise sim, 85 C |
+| loop_stability (stability.pm_min_deg) | 60 deg | 64.3 (tt), 67.4 (ss_cold), 61.4 (ff_hot) | stability sim |
+| ramp_startup (startup.settle_us) | 2 us | 1.45 (tt), 2.11 (ss_cold, unmet), 1.11 (ff_hot) | startup sim |
 | model rows, logic bench, reset test and flow | | not built | |
 
 Unmet rows and every part not yet built are listed with their reasons in `signoff/pending`, which CI
