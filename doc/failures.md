@@ -130,10 +130,10 @@ through the DAC and the follower leaves the comparator too little overdrive at t
 8 spare fine cycles cover only inputs within 8 counts of a level. The fix is in the ramp generator
 (RAMP_C within 0.1 LSB well before the decision) and is not done.
 
-**A RAMP_F lead for the comparator's delay.** The first comparator took about 9 counts to show a
-fine trip in its narrow state, which moved every fine trip towards the window's end. A lead of 8
+**A RAMP_F head start for the comparator's delay.** The first comparator took about 9 counts to show a
+fine trip in its narrow state, which moved every fine trip towards the window's end. A head start of 8
 cycles for RAMP_F was tried in the sequencer. The reworked comparator decides within a count, so the
-lead was taken out again.
+head start was taken out again.
 
 ## Benches
 
