@@ -117,4 +117,5 @@ CPU of one run of each bench, one thread, from the runs named above. Several run
 | convert8 (make convert8) | range A 7.9 us, range B 3.6 us | not run to the end; about 55 and 27 min expected from the channel's rate |
 | crosstalk (make crosstalk) | 5.8 us | not run to the end |
 
-The whole CI run took CI_WALL of wall time on 8 cores, against an aim of 30 minutes.
+The whole CI run (.ci/run on a clean clone with an empty HOME) took about 54 minutes of wall time on
+8 cores, 53 of them in the spec check, against an aim of 30 minutes. It ended SIGNOFF OPEN.
