@@ -1,8 +1,6 @@
 """Output codes from the raw counts of a reset and a signal conversion (per-path CDS)."""
 
 FULL_SCALE = 1023
-GUARD = 4
-WINDOW_END = 73
 
 
 class CodeError(ValueError):
