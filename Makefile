@@ -47,10 +47,12 @@ decks:
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-# Main job: the sixteen-input conversion at typical, with its codes
+# Main job: the sixteen-input conversion at typical, with its codes. The codes are printed
+# even when a row is missed, and the target then ends with signoff's status.
 convert16: setup rtl
-	signoff sim signoff/larquant.toml convert16 --corner tt
-	@grep -h "^codes" build/signoff/larquant.sim.convert16/spec/convert16/tt/post.log
+	@status=0; signoff sim signoff/larquant.toml convert16 --corner tt || status=$$?; \
+	grep -h "^codes" build/signoff/larquant.sim.convert16/spec/convert16/tt/post.log || echo "convert16: no codes"; \
+	exit $$status
 
 # Every configuration, as CI runs it
 signoff: setup rtl
@@ -58,10 +60,9 @@ signoff: setup rtl
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; done
 
-# Channel runs too long for CI: the eight inputs at every corner on both ranges, with ripple rows
+# The channel benches of the corner and crosstalk rows alone, as signoff runs them
 convert8: setup rtl
-	signoff sim benches/sweeps.toml convert8 --corner tt,ss_cold,ff_hot
+	signoff sim signoff/larquant.toml convert8
 
-# convert8's inputs with column 0 dark, then at full scale
 crosstalk: setup rtl
-	signoff sim benches/sweeps.toml crosstalk --corner tt
+	signoff sim signoff/larquant.toml crosstalk

@@ -2,6 +2,8 @@ Larquant convert16: sixteen inputs on range A, two rows of eight columns
 
 * Written by benches/make_decks.py; edit the generator, not this deck.
 
+.param t_warm=1500n
+
 .include cells/column_load.spice
 .include cells/sampling_network.spice
 .include cells/hold_stage.spice
@@ -19,12 +21,15 @@ Larquant convert16: sixteen inputs on range A, two rows of eight columns
 .include benches/lib/channel.spice
 
 .param range_b=0
-.param lsb='range_b ? 0.4m/1024 : 0.8/1024'
+.param lsb='range_b ? 0.4/1024 : 0.8/1024'
 
 * inputs 0.5 LSB either side of the level 4, 9 and 16 boundaries, 6 mV above level 16,
 * the takeover zone of intervals 11 and 14, and near both ends
 .param in_r0_c0=207.5000*lsb in_r0_c1=527.5000*lsb in_r0_c2=975.5000*lsb in_r0_c3=6.0000*lsb in_r0_c4=444.4000*lsb in_r0_c5=712.0000*lsb in_r0_c6=902.0000*lsb in_r0_c7=1015.0000*lsb
 .param in_r1_c0=208.5000*lsb in_r1_c1=528.5000*lsb in_r1_c2=976.5000*lsb in_r1_c3=100.3000*lsb in_r1_c4=333.3000*lsb in_r1_c5=640.7000*lsb in_r1_c6=800.2000*lsb in_r1_c7=983.6800*lsb
+
+* lumped bank of the other 248 columns, switching with column 7
+xbank hold7 az ramp_c ramp_f vref vrefc vx vdda 0 bank
 
 * pixel gates: reset level, the signal after each transfer, reset again at the next row
 vgate0 gate_src0 0 PWL(0 {vgate(col_reset)}

@@ -2,6 +2,8 @@ Larquant convert8: eight inputs, a quiet row and rows with 10 mVpp ripple on VDD
 
 * Written by benches/make_decks.py; edit the generator, not this deck.
 
+.param t_warm=1500n
+
 .include cells/column_load.spice
 .include cells/sampling_network.spice
 .include cells/hold_stage.spice
@@ -19,13 +21,16 @@ Larquant convert8: eight inputs, a quiet row and rows with 10 mVpp ripple on VDD
 .include benches/lib/channel.spice
 
 .param range_b=0
-.param lsb='range_b ? 0.4m/1024 : 0.8/1024'
+.param lsb='range_b ? 0.4/1024 : 0.8/1024'
 
 * the level-16 pair, a takeover input, and 3, 6 and 10 mV above levels 9 and 16
-* (6 mV above level 16 is in convert16)
-.param in_r0_c0='range_b ? 975.5000*lsb : 975.5000*lsb' in_r0_c1='range_b ? 976.5000*lsb : 976.5000*lsb' in_r0_c2='range_b ? 902.0000*lsb : 902.0000*lsb' in_r0_c3='range_b ? 535.6800*lsb : 531.8400*lsb' in_r0_c4='range_b ? 543.3600*lsb : 535.6800*lsb' in_r0_c5='range_b ? 553.6000*lsb : 540.8000*lsb' in_r0_c6='range_b ? 983.6800*lsb : 979.8400*lsb' in_r0_c7='range_b ? 1001.6000*lsb : 988.8000*lsb'
-.param in_r1_c0='range_b ? 975.5000*lsb : 975.5000*lsb' in_r1_c1='range_b ? 976.5000*lsb : 976.5000*lsb' in_r1_c2='range_b ? 902.0000*lsb : 902.0000*lsb' in_r1_c3='range_b ? 535.6800*lsb : 531.8400*lsb' in_r1_c4='range_b ? 543.3600*lsb : 535.6800*lsb' in_r1_c5='range_b ? 553.6000*lsb : 540.8000*lsb' in_r1_c6='range_b ? 983.6800*lsb : 979.8400*lsb' in_r1_c7='range_b ? 1001.6000*lsb : 988.8000*lsb'
-.param in_r2_c0='range_b ? 975.5000*lsb : 975.5000*lsb' in_r2_c1='range_b ? 976.5000*lsb : 976.5000*lsb' in_r2_c2='range_b ? 902.0000*lsb : 902.0000*lsb' in_r2_c3='range_b ? 535.6800*lsb : 531.8400*lsb' in_r2_c4='range_b ? 543.3600*lsb : 535.6800*lsb' in_r2_c5='range_b ? 553.6000*lsb : 540.8000*lsb' in_r2_c6='range_b ? 983.6800*lsb : 979.8400*lsb' in_r2_c7='range_b ? 1001.6000*lsb : 988.8000*lsb'
+* (6 mV above level 16 is in convert16); on range B column 4 is over range
+.param in_r0_c0='range_b ? 975.5000*lsb : 975.5000*lsb' in_r0_c1='range_b ? 976.5000*lsb : 976.5000*lsb' in_r0_c2='range_b ? 902.0000*lsb : 902.0000*lsb' in_r0_c3='range_b ? 535.6800*lsb : 531.8400*lsb' in_r0_c4='range_b ? 1100.0000*lsb : 535.6800*lsb' in_r0_c5='range_b ? 553.6000*lsb : 540.8000*lsb' in_r0_c6='range_b ? 983.6800*lsb : 979.8400*lsb' in_r0_c7='range_b ? 1001.6000*lsb : 988.8000*lsb'
+.param in_r1_c0='range_b ? 975.5000*lsb : 975.5000*lsb' in_r1_c1='range_b ? 976.5000*lsb : 976.5000*lsb' in_r1_c2='range_b ? 902.0000*lsb : 902.0000*lsb' in_r1_c3='range_b ? 535.6800*lsb : 531.8400*lsb' in_r1_c4='range_b ? 1100.0000*lsb : 535.6800*lsb' in_r1_c5='range_b ? 553.6000*lsb : 540.8000*lsb' in_r1_c6='range_b ? 983.6800*lsb : 979.8400*lsb' in_r1_c7='range_b ? 1001.6000*lsb : 988.8000*lsb'
+.param in_r2_c0='range_b ? 975.5000*lsb : 975.5000*lsb' in_r2_c1='range_b ? 976.5000*lsb : 976.5000*lsb' in_r2_c2='range_b ? 902.0000*lsb : 902.0000*lsb' in_r2_c3='range_b ? 535.6800*lsb : 531.8400*lsb' in_r2_c4='range_b ? 1100.0000*lsb : 535.6800*lsb' in_r2_c5='range_b ? 553.6000*lsb : 540.8000*lsb' in_r2_c6='range_b ? 983.6800*lsb : 979.8400*lsb' in_r2_c7='range_b ? 1001.6000*lsb : 988.8000*lsb'
+
+* lumped bank of the other 248 columns, switching with column 7
+xbank hold7 az ramp_c ramp_f vref vrefc vx vdda 0 bank
 
 * pixel gates: reset level, the signal after each transfer, reset again at the next row
 vgate0 gate_src0 0 PWL(0 {vgate(col_reset)}
@@ -98,7 +103,6 @@ bripple vdda_ripple vdda V=(time>=(t_run0-260n+1*t_row) && time<(t_run0-260n+2*t
 + + (time>=(t_run0-260n+2*t_row) && time<(t_run0-260n+3*t_row) ? 5m*sin(2*pi*1e+07*(time-(t_run0-260n+2*t_row))+0*pi/180) : 0)
 
 .save v(col0) v(col1) v(col2) v(col3) v(col4) v(col5) v(col6) v(col7) v(sample)
-+ v(vdda0) v(vddr) v(vpix0) i(vmeas_vdda0) i(vmeas_vpix0) i(vsupply_r)
 * KLU and a relative tolerance of 3e-3 take 40 % off the run time of this 1,900-device
 * circuit; a column checked at both tolerances gave the same codes.
 .options klu reltol=3e-3
@@ -154,13 +158,4 @@ bripple vdda_ripple vdda V=(time>=(t_run0-260n+1*t_row) && time<(t_run0-260n+2*t
 .meas tran signal_r2_c6 find v(col6) when v(sample)={vdd/2} fall=6
 .meas tran reset_r2_c7 find v(col7) when v(sample)={vdd/2} fall=5
 .meas tran signal_r2_c7 find v(col7) when v(sample)={vdd/2} fall=6
-
-* supplies over the first row
-.meas tran ivdda0_avg avg i(vmeas_vdda0) from={t_run0-260n} to={t_run0-260n+t_row}
-.meas tran iload0_avg avg i(vmeas_vpix0) from={t_run0-260n} to={t_run0-260n+t_row}
-.meas tran ivddr_neg avg i(vsupply_r) from={t_run0-260n} to={t_run0-260n+t_row}
-.meas tran ivddr_avg param='-ivddr_neg'
-.meas tran vdda_avg avg v(vdda0) from={t_run0-260n} to={t_run0-260n+t_row}
-.meas tran vpix_avg avg v(vpix0) from={t_run0-260n} to={t_run0-260n+t_row}
-.meas tran vddr_avg avg v(vddr) from={t_run0-260n} to={t_run0-260n+t_row}
 .end

@@ -2,6 +2,8 @@ Larquant crosstalk: convert8's inputs with column 0 and the bank dark, then at f
 
 * Written by benches/make_decks.py; edit the generator, not this deck.
 
+.param t_warm=1500n
+
 .include cells/column_load.spice
 .include cells/sampling_network.spice
 .include cells/hold_stage.spice
@@ -19,11 +21,15 @@ Larquant crosstalk: convert8's inputs with column 0 and the bank dark, then at f
 .include benches/lib/channel.spice
 
 .param range_b=0
-.param lsb='range_b ? 0.4m/1024 : 0.8/1024'
+.param lsb='range_b ? 0.4/1024 : 0.8/1024'
 
-* columns 1 to 7 keep their inputs; column 0 (and the lumped bank that follows it) moves
-.param in_r0_c0=0.0000*lsb in_r0_c1=976.5000*lsb in_r0_c2=902.0000*lsb in_r0_c3=531.8400*lsb in_r0_c4=535.6800*lsb in_r0_c5=540.8000*lsb in_r0_c6=979.8400*lsb in_r0_c7=988.8000*lsb
-.param in_r1_c0=1015.0000*lsb in_r1_c1=976.5000*lsb in_r1_c2=902.0000*lsb in_r1_c3=531.8400*lsb in_r1_c4=535.6800*lsb in_r1_c5=540.8000*lsb in_r1_c6=979.8400*lsb in_r1_c7=988.8000*lsb
+* columns 1 to 7 keep convert8's inputs, except column 4, whose F trip comes just after
+* the level-17 hold of column 0 and the bank; column 0 moves
+.param in_r0_c0=0.0000*lsb in_r0_c1=976.5000*lsb in_r0_c2=902.0000*lsb in_r0_c3=531.8400*lsb in_r0_c4=61.5000*lsb in_r0_c5=540.8000*lsb in_r0_c6=979.8400*lsb in_r0_c7=988.8000*lsb
+.param in_r1_c0=1015.0000*lsb in_r1_c1=976.5000*lsb in_r1_c2=902.0000*lsb in_r1_c3=531.8400*lsb in_r1_c4=61.5000*lsb in_r1_c5=540.8000*lsb in_r1_c6=979.8400*lsb in_r1_c7=988.8000*lsb
+
+* lumped bank of the other 248 columns, switching with column 0
+xbank hold0 az ramp_c ramp_f vref vrefc vx vdda 0 bank
 
 * pixel gates: reset level, the signal after each transfer, reset again at the next row
 vgate0 gate_src0 0 PWL(0 {vgate(col_reset)}
@@ -78,7 +84,6 @@ rgate7 gate_src7 gate7 1k
 vripple vdda_ripple vdda 0
 
 .save v(col0) v(col1) v(col2) v(col3) v(col4) v(col5) v(col6) v(col7) v(sample)
-+ v(vdda0) v(vddr) v(vpix0) i(vmeas_vdda0) i(vmeas_vpix0) i(vsupply_r)
 * KLU and a relative tolerance of 3e-3 take 40 % off the run time of this 1,900-device
 * circuit; a column checked at both tolerances gave the same codes.
 .options klu reltol=3e-3
@@ -117,13 +122,4 @@ vripple vdda_ripple vdda 0
 .meas tran signal_r1_c6 find v(col6) when v(sample)={vdd/2} fall=4
 .meas tran reset_r1_c7 find v(col7) when v(sample)={vdd/2} fall=3
 .meas tran signal_r1_c7 find v(col7) when v(sample)={vdd/2} fall=4
-
-* supplies over the first row
-.meas tran ivdda0_avg avg i(vmeas_vdda0) from={t_run0-260n} to={t_run0-260n+t_row}
-.meas tran iload0_avg avg i(vmeas_vpix0) from={t_run0-260n} to={t_run0-260n+t_row}
-.meas tran ivddr_neg avg i(vsupply_r) from={t_run0-260n} to={t_run0-260n+t_row}
-.meas tran ivddr_avg param='-ivddr_neg'
-.meas tran vdda_avg avg v(vdda0) from={t_run0-260n} to={t_run0-260n+t_row}
-.meas tran vpix_avg avg v(vpix0) from={t_run0-260n} to={t_run0-260n+t_row}
-.meas tran vddr_avg avg v(vddr) from={t_run0-260n} to={t_run0-260n+t_row}
 .end

@@ -7,6 +7,10 @@
 import sys
 from pathlib import Path
 
+# The logic is held in reset this long while the ramp generator starts; a whole number of
+# 10 ns clock periods, paid by every channel run.
+WARM_UP_NS = 1500
+
 # Inputs in LSB of the range (range A: 0.8 V / 1024). Coarse boundary of level n: (n - 0.75) * 64.
 BOUNDARY = {4: 208, 9: 528, 16: 976}
 MV = {0: 1 / 0.78125, 1: 1 / 0.390625}  # LSB per mV on each range
@@ -16,10 +20,23 @@ CONVERT16 = [
     [BOUNDARY[4] + 0.5, BOUNDARY[9] + 0.5, BOUNDARY[16] + 0.5, 100.3, 333.3, 640.7, 800.2, BOUNDARY[16] + 6 * MV[0]],
 ]
 
+# No coarse decision comes above the top level's boundary. Range B's over-range input is
+# 60 LSB (23 mV) past it, so its code must read 1023 with the overrange flag.
+TOP_BOUNDARY = (17 - 0.75) * 64
+OVER_RANGE_B = 1100
+OVER_RANGE_COLUMN = 4
+
+# Holds at N = 2 with its F trip at count 18.5, so the trip is decided about 1.6 cycles after
+# a column at N = 17 and the bank that follows it have moved their plates onto RAMP_F.
+TRIP_AFTER_TOP_HOLD = 2 * 64 - 48 - 18.5
+
 
 def convert8_inputs(range_b):
     above = lambda level, mv: BOUNDARY[level] + mv * MV[range_b]
-    return [BOUNDARY[16] - 0.5, BOUNDARY[16] + 0.5, 902, above(9, 3), above(9, 6), above(9, 10), above(16, 3), above(16, 10)]
+    inputs = [BOUNDARY[16] - 0.5, BOUNDARY[16] + 0.5, 902, above(9, 3), above(9, 6), above(9, 10), above(16, 3), above(16, 10)]
+    if range_b:
+        inputs[OVER_RANGE_COLUMN] = OVER_RANGE_B
+    return inputs
 
 
 CELLS = ["column_load", "sampling_network", "hold_stage", "comparator", "hold_control", "column",
@@ -30,11 +47,27 @@ RIPPLE = {"1mhz": (1e6, 0), "1mhz_90": (1e6, 90), "10mhz": (10e6, 0), "10mhz_90"
 
 
 def header(title, note):
-    lines = [title, "", "* Written by benches/make_decks.py; edit the generator, not this deck.", ""]
+    assert WARM_UP_NS % 10 == 0, "the warm-up must end on a clock period"
+    lines = [title, "", "* Written by benches/make_decks.py; edit the generator, not this deck.", "",
+             f".param t_warm={WARM_UP_NS}n", ""]
     lines += [f".include cells/{cell}.spice" for cell in CELLS]
     lines += [".include benches/lib/pixel.spice", ".include benches/lib/bank.spice", ".include benches/lib/channel.spice", ""]
-    lines += [".param range_b=0", ".param lsb='range_b ? 0.4m/1024 : 0.8/1024'", "", note]
+    lines += [".param range_b=0", ".param lsb='range_b ? 0.4/1024 : 0.8/1024'", "", note]
     return lines
+
+
+def brightest(rows, range_b):
+    """The column with the largest input that still converts, over every row on that range."""
+    def value(row, col):
+        entry = row[col]
+        return entry[range_b] if isinstance(entry, tuple) else entry
+    top = lambda col: max(value(row, col) for row in rows)
+    return max((col for col in range(8) if top(col) < TOP_BOUNDARY), key=top)
+
+
+def bank(column):
+    return ["", f"* lumped bank of the other 248 columns, switching with column {column}",
+            f"xbank hold{column} az ramp_c ramp_f vref vrefc vx vdda 0 bank"]
 
 
 def pixel_sources(rows):
@@ -65,7 +98,7 @@ def ripple_source(kinds):
             "bripple vdda_ripple vdda V=" + "\n+ + ".join(terms)]
 
 
-def measures(rows, shorter):
+def measures(rows, shorter, power):
     lines = ["", "* sampled inputs: the column line when S_col opens for the reset and for the signal"]
     if shorter:
         lines.append("* A row past the end of the shorter range B run leaves its measures failed, and no figure uses them.")
@@ -73,20 +106,23 @@ def measures(rows, shorter):
         for col in range(8):
             lines.append(f".meas tran reset_r{row}_c{col} find v(col{col}) when v(sample)={{vdd/2}} fall={2 * row + 1}")
             lines.append(f".meas tran signal_r{row}_c{col} find v(col{col}) when v(sample)={{vdd/2}} fall={2 * row + 2}")
-    window = "from={t_run0-260n} to={t_run0-260n+t_row}"
-    lines += ["", "* supplies over the first row",
-              f".meas tran ivdda0_avg avg i(vmeas_vdda0) {window}",
-              f".meas tran iload0_avg avg i(vmeas_vpix0) {window}",
-              f".meas tran ivddr_neg avg i(vsupply_r) {window}",
-              ".meas tran ivddr_avg param='-ivddr_neg'",
-              f".meas tran vdda_avg avg v(vdda0) {window}",
-              f".meas tran vpix_avg avg v(vpix0) {window}",
-              f".meas tran vddr_avg avg v(vddr) {window}"]
+    if power:
+        window = "from={t_run0-260n} to={t_run0-260n+t_row}"
+        lines += ["", "* supplies over the first row",
+                  f".meas tran ivdda0_avg avg i(vmeas_vdda0) {window}",
+                  f".meas tran iload0_avg avg i(vmeas_vpix0) {window}",
+                  f".meas tran ivddr_neg avg i(vsupply_r) {window}",
+                  ".meas tran ivddr_avg param='-ivddr_neg'",
+                  f".meas tran vdda_avg avg v(vdda0) {window}",
+                  f".meas tran vpix_avg avg v(vpix0) {window}",
+                  f".meas tran vddr_avg avg v(vddr) {window}"]
     return lines
 
 
-def deck(title, note, inputs, kinds, rows_b=None):
-    """inputs: per row, eight inputs in LSB (or (range A list, range B list) pairs per row)."""
+def deck(title, note, inputs, kinds, rows_b=None, follow=None, power=False):
+    """inputs: per row, eight inputs in LSB (or (range A list, range B list) pairs per row).
+
+    The bank follows column follow, or else the brightest column that converts on range A."""
     lines = header(title, note)
     names = []
     for row, values in enumerate(inputs):
@@ -96,16 +132,23 @@ def deck(title, note, inputs, kinds, rows_b=None):
         else:
             lines.append(".param " + " ".join(f"in_r{row}_c{col}={value:.4f}*lsb" for col, value in enumerate(values)))
         names.append([f"in_r{row}_c{col}" for col in range(8)])
+    entries = [list(zip(*values)) if isinstance(values, tuple) else values for values in inputs]
+    column = follow if follow is not None else brightest(entries, 0)
+    if rows_b is not None and brightest(entries, 1) != column:
+        raise ValueError("the bank must follow the brightest column on both ranges")
+    lines += bank(column)
     lines += pixel_sources(names)
     lines += ripple_source(kinds)
     stop = len(kinds) if rows_b is None else f"(range_b ? {rows_b} : {len(kinds)})"
-    lines += ["", ".save v(col0) v(col1) v(col2) v(col3) v(col4) v(col5) v(col6) v(col7) v(sample)",
-              "+ v(vdda0) v(vddr) v(vpix0) i(vmeas_vdda0) i(vmeas_vpix0) i(vsupply_r)",
-              "* KLU and a relative tolerance of 3e-3 take 40 % off the run time of this 1,900-device",
+    saved = " ".join(f"v(col{col})" for col in range(8)) + " v(sample)"
+    lines += ["", ".save " + saved]
+    if power:
+        lines.append("+ v(vdda0) v(vddr) v(vpix0) i(vmeas_vdda0) i(vmeas_vpix0) i(vsupply_r)")
+    lines += ["* KLU and a relative tolerance of 3e-3 take 40 % off the run time of this 1,900-device",
               "* circuit; a column checked at both tolerances gave the same codes.",
               ".options klu reltol=3e-3",
               f".tran 1n {{t_run0-260n+{stop}*t_row}}"]
-    lines += measures(len(kinds), rows_b is not None)
+    lines += measures(len(kinds), rows_b is not None, power)
     return "\n".join(lines + [".end", ""])
 
 
@@ -113,17 +156,18 @@ def decks():
     convert16 = deck("Larquant convert16: sixteen inputs on range A, two rows of eight columns",
                      "* inputs 0.5 LSB either side of the level 4, 9 and 16 boundaries, 6 mV above level 16,\n"
                      "* the takeover zone of intervals 11 and 14, and near both ends",
-                     [[x * 1.0 for x in row] for row in CONVERT16], ["quiet", "quiet"])
+                     [[x * 1.0 for x in row] for row in CONVERT16], ["quiet", "quiet"], power=True)
     kinds8 = ["quiet", "1mhz", "10mhz"]
     convert8 = deck("Larquant convert8: eight inputs, a quiet row and rows with 10 mVpp ripple on VDDA",
                     "* the level-16 pair, a takeover input, and 3, 6 and 10 mV above levels 9 and 16\n"
-                    "* (6 mV above level 16 is in convert16)",
+                    "* (6 mV above level 16 is in convert16); on range B column 4 is over range",
                     [(convert8_inputs(0), convert8_inputs(1))] * len(kinds8), kinds8, rows_b=1)
-    dark = [0.0] + convert8_inputs(0)[1:]
-    full = [1015.0] + convert8_inputs(0)[1:]
+    others = convert8_inputs(0)[1:]
+    others[OVER_RANGE_COLUMN - 1] = TRIP_AFTER_TOP_HOLD
     crosstalk = deck("Larquant crosstalk: convert8's inputs with column 0 and the bank dark, then at full scale",
-                     "* columns 1 to 7 keep their inputs; column 0 (and the lumped bank that follows it) moves",
-                     [dark, full], ["dark0", "full0"])
+                     "* columns 1 to 7 keep convert8's inputs, except column 4, whose F trip comes just after\n"
+                     "* the level-17 hold of column 0 and the bank; column 0 moves",
+                     [[0.0] + others, [1015.0] + others], ["dark0", "full0"], follow=0)
     return {"convert16.sp": convert16, "convert8.sp": convert8, "crosstalk.sp": crosstalk}
 
 

@@ -22,8 +22,8 @@ rddr vddr_s vddr 0.05
 iref vdda iref 10u
 
 xbias iref vbn vx vbias_c vbias_r vbias_s istring vdda vddr 0 bias
-* string stand-in for the bias output, 108 units of 25 ohm
-rstring istring 0 2.7k
+* string stand-in for the bias output, 54 units of 12.5 ohm
+rstring istring 0 675
 * bank loads on the bias lines
 xvbn 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=4864
 cx_bank vx 0 64p

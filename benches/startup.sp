@@ -28,10 +28,22 @@ vrange range_s 0 0
 rrange range_s range 50
 vaz az_s 0 pwl(0 0 100n {vdd})
 raz az_s az 50
-vrun run_s 0 0
-rrun run_s run 50
+vzero zero_s 0 0
+reven1 zero_s even1 200
+reven2 zero_s even2 200
+reven3 zero_s even3 200
+reven4 zero_s even4 200
+rodd1 level_s odd1 200
+rodd2 level_s odd2 200
+rodd3 level_s odd3 200
+rodd4 level_s odd4 200
 
-xramp level0 level1 level2 level3 level4 range az run clk iref ramp_c ramp_f vref vrefc vx vbn vddr vdda 0 ramp_generator
+* run for 16 cycles in every 20 from 105 ns, so RAMP_F shows the C.V.f current
+vrun run_s 0 pulse(0 {vdd} 105n 0.1n 0.1n 159.9n 200n)
+rrun run_s run 200
+
+xramp level0 level1 level2 level3 level4 range az run clk iref ramp_c ramp_f vref vrefc vx vbn vddr vdda 0
++ even1 even2 even3 even4 odd1 odd2 odd3 odd4 ramp_generator
 
 * bank loads
 xsn ramp_c vdda h 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=256
@@ -53,16 +65,49 @@ cwire ramp_f 0 2p
 run
 rusage totiter tranpoints time
 * final values, then the last time each line leaves a 78 uV window around them
+* The 20 ns after each run edge are left out: the integrator's reset kicks VREF there in
+* every conversion, and no column decides then.
 let window = 78e-6
+let phase = time - 105e-9 - 200e-9 * floor((time - 105e-9) / 200e-9)
+let quiet = (phase gt 20e-9) * (phase lt 160e-9) + (phase gt 180e-9)
 let settle = vector(6)
 let k = 0
-foreach line vbn vx vref vrefc ramp_c ramp_f
+foreach line vbn vx vref vrefc ramp_c
   meas tran fin find v($line) at=2.99u
-  let err = abs(v($line) - fin) - window
+  let err = (abs(v($line) - fin) - window) * quiet - window * (1 - quiet)
+  let last = 10
   meas tran last when err=0 cross=last
   let settle[k] = last
   let k = k + 1
 end
+
+* C.V.f current: RAMP_F's slope from count 2 to count 14 of every run, against the last run
+* A run is settled once its slope is within 0.1 LSB over the 64 counts of the fine ramp.
+let periods = 14
+let slope = vector(periods)
+let p = 0
+while p < periods
+  let t_a = 131e-9 + p * 200e-9
+  let t_b = t_a + 120e-9
+  meas tran f_a find v(ramp_f) at=$&t_a
+  meas tran f_b find v(ramp_f) at=$&t_b
+  let slope[p] = (f_b - f_a) / 120e-9
+  let p = p + 1
+end
+let slope_error = abs(slope / slope[periods - 1] - 1) * 64
+let cvf_settled = 0
+let p = 0
+while p < periods
+  if slope_error[p] > 0.1
+    let cvf_settled = 131e-9 + (p + 1) * 200e-9 + 120e-9
+  end
+  let p = p + 1
+end
+let settle[5] = cvf_settled
+let cvf_settle_us = cvf_settled * 1e6
+echo "cvf_settle_us = $&cvf_settle_us"
+let cvf_slope_error_first_lsb = slope_error[0]
+echo "cvf_slope_error_first_lsb = $&cvf_slope_error_first_lsb"
 let settle_us = vecmax(settle) * 1e6
 echo "settle_us = $&settle_us"
 .endc

@@ -31,6 +31,8 @@ vsupply_p vpix_src 0 {vpix}
 rsupply_p vpix_src vpix 10
 ibias vdda vbn 1u
 xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the other columns' gates on vbn
+cvbn vbn 0 60p
 vvx vx_src 0 '0.5*vdd'
 rvx vx_src vx 100
 vvref vref_src 0 0.6
@@ -47,8 +49,8 @@ rgate_high gate_high_src gate_high 1k
 xpix_low gate_low col_low vpix 0 pixel
 xpix_high gate_high col_high vpix 0 pixel
 
-* clock: falling edges on multiples of 10 ns
-vclock clk_src 0 PULSE({vdd} 0 0 100p 100p 4.9n 10n)
+* clock: falling edges on multiples of 10 ns, low for 6 ns
+vclock clk_src 0 PULSE({vdd} 0 0 100p 100p 5.9n 10n)
 rclock clk_src clk 50
 
 * controls, as the sequencer drives them
@@ -62,47 +64,49 @@ vrelease release_src 0 PWL(0 {vdd} 20n {vdd} 20.1n 0 990n 0 990.1n {vdd} 1380n {
 rrelease release_src release 50
 
 * staircase: the tap while sampling, level 0 elsewhere, one level a cycle in the coarse phase
+* A level change starts 1 ns after its falling edge and settles as an RC of 1 ns into the bank.
 vramp_c ramp_c_src 0 PWL(0 {tap}
 + 220n {tap}
 + 220.1n {l0}
-+ 270n 'l0+0*dvc' 270.1n 'l0+1*dvc'
-+ 280n 'l0+1*dvc' 280.1n 'l0+2*dvc'
-+ 290n 'l0+2*dvc' 290.1n 'l0+3*dvc'
-+ 300n 'l0+3*dvc' 300.1n 'l0+4*dvc'
-+ 310n 'l0+4*dvc' 310.1n 'l0+5*dvc'
-+ 320n 'l0+5*dvc' 320.1n 'l0+6*dvc'
-+ 330n 'l0+6*dvc' 330.1n 'l0+7*dvc'
-+ 340n 'l0+7*dvc' 340.1n 'l0+8*dvc'
-+ 350n 'l0+8*dvc' 350.1n 'l0+9*dvc'
-+ 360n 'l0+9*dvc' 360.1n 'l0+10*dvc'
-+ 370n 'l0+10*dvc' 370.1n 'l0+11*dvc'
-+ 380n 'l0+11*dvc' 380.1n 'l0+12*dvc'
-+ 390n 'l0+12*dvc' 390.1n 'l0+13*dvc'
-+ 400n 'l0+13*dvc' 400.1n 'l0+14*dvc'
-+ 410n 'l0+14*dvc' 410.1n 'l0+15*dvc'
-+ 420n 'l0+15*dvc' 420.1n 'l0+16*dvc'
-+ 430n 'l0+16*dvc' 430.1n 'l0+17*dvc'
++ 271n 'l0+0*dvc' 271.1n 'l0+1*dvc'
++ 281n 'l0+1*dvc' 281.1n 'l0+2*dvc'
++ 291n 'l0+2*dvc' 291.1n 'l0+3*dvc'
++ 301n 'l0+3*dvc' 301.1n 'l0+4*dvc'
++ 311n 'l0+4*dvc' 311.1n 'l0+5*dvc'
++ 321n 'l0+5*dvc' 321.1n 'l0+6*dvc'
++ 331n 'l0+6*dvc' 331.1n 'l0+7*dvc'
++ 341n 'l0+7*dvc' 341.1n 'l0+8*dvc'
++ 351n 'l0+8*dvc' 351.1n 'l0+9*dvc'
++ 361n 'l0+9*dvc' 361.1n 'l0+10*dvc'
++ 371n 'l0+10*dvc' 371.1n 'l0+11*dvc'
++ 381n 'l0+11*dvc' 381.1n 'l0+12*dvc'
++ 391n 'l0+12*dvc' 391.1n 'l0+13*dvc'
++ 401n 'l0+13*dvc' 401.1n 'l0+14*dvc'
++ 411n 'l0+14*dvc' 411.1n 'l0+15*dvc'
++ 421n 'l0+15*dvc' 421.1n 'l0+16*dvc'
++ 431n 'l0+16*dvc' 431.1n 'l0+17*dvc'
 + 990n 'l0+17*dvc' 990.1n {l0}
 + 1010n {l0} 1010.1n {tap} 1350n {tap} 1350.1n {l0}
-+ 1390n 'l0+0*dvc' 1390.1n 'l0+1*dvc'
-+ 1400n 'l0+1*dvc' 1400.1n 'l0+2*dvc'
-+ 1410n 'l0+2*dvc' 1410.1n 'l0+3*dvc'
-+ 1420n 'l0+3*dvc' 1420.1n 'l0+4*dvc'
-+ 1430n 'l0+4*dvc' 1430.1n 'l0+5*dvc'
-+ 1440n 'l0+5*dvc' 1440.1n 'l0+6*dvc'
-+ 1450n 'l0+6*dvc' 1450.1n 'l0+7*dvc'
-+ 1460n 'l0+7*dvc' 1460.1n 'l0+8*dvc'
-+ 1470n 'l0+8*dvc' 1470.1n 'l0+9*dvc'
-+ 1480n 'l0+9*dvc' 1480.1n 'l0+10*dvc'
-+ 1490n 'l0+10*dvc' 1490.1n 'l0+11*dvc'
-+ 1500n 'l0+11*dvc' 1500.1n 'l0+12*dvc'
-+ 1510n 'l0+12*dvc' 1510.1n 'l0+13*dvc'
-+ 1520n 'l0+13*dvc' 1520.1n 'l0+14*dvc'
-+ 1530n 'l0+14*dvc' 1530.1n 'l0+15*dvc'
-+ 1540n 'l0+15*dvc' 1540.1n 'l0+16*dvc'
-+ 1550n 'l0+16*dvc' 1550.1n 'l0+17*dvc'
++ 1391n 'l0+0*dvc' 1391.1n 'l0+1*dvc'
++ 1401n 'l0+1*dvc' 1401.1n 'l0+2*dvc'
++ 1411n 'l0+2*dvc' 1411.1n 'l0+3*dvc'
++ 1421n 'l0+3*dvc' 1421.1n 'l0+4*dvc'
++ 1431n 'l0+4*dvc' 1431.1n 'l0+5*dvc'
++ 1441n 'l0+5*dvc' 1441.1n 'l0+6*dvc'
++ 1451n 'l0+6*dvc' 1451.1n 'l0+7*dvc'
++ 1461n 'l0+7*dvc' 1461.1n 'l0+8*dvc'
++ 1471n 'l0+8*dvc' 1471.1n 'l0+9*dvc'
++ 1481n 'l0+9*dvc' 1481.1n 'l0+10*dvc'
++ 1491n 'l0+10*dvc' 1491.1n 'l0+11*dvc'
++ 1501n 'l0+11*dvc' 1501.1n 'l0+12*dvc'
++ 1511n 'l0+12*dvc' 1511.1n 'l0+13*dvc'
++ 1521n 'l0+13*dvc' 1521.1n 'l0+14*dvc'
++ 1531n 'l0+14*dvc' 1531.1n 'l0+15*dvc'
++ 1541n 'l0+15*dvc' 1541.1n 'l0+16*dvc'
++ 1551n 'l0+16*dvc' 1551.1n 'l0+17*dvc'
 + 2110n 'l0+17*dvc' 2110.1n {l0})
-rramp_c ramp_c_src ramp_c 10
+rramp_c ramp_c_src ramp_c 100
+cramp_c ramp_c 0 10p
 
 * fine ramp: dVc/k per 64 cycles from each conversion start, back to VREF at release
 vramp_f ramp_f_src 0 PWL(0 0.6 265n 0.6 995n '0.6-73*fine_step' 1005n 0.6 1385n 0.6 2115n '0.6-73*fine_step' 2125n 0.6)

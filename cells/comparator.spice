@@ -5,8 +5,23 @@
 * control buffers
 xm1 clk_n clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm2 clk_n clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm3 clk_b clk_n vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4 clk_b clk_n vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* latch clock delay
+* Four more inverters hold the latch back about 0.3 ns, which the preamps need for a small
+* coarse overdrive just after the staircase settles; the output latch waits that much less.
+xm82 clk_1 clk_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm83 clk_1 clk_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm84 clk_2 clk_1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm85 clk_2 clk_1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm86 clk_3 clk_2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm87 clk_3 clk_2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm88 clk_4 clk_3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm89 clk_4 clk_3 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* estimated wire loads
+c2 clk_1 vssa 2f
+c3 clk_2 vssa 2f
+c4 clk_3 vssa 2f
+xm3 clk_b clk_4 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4 clk_b clk_4 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm5 az_n az vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm6 az_n az vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7 az_b az_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -35,16 +50,15 @@ xm15 drain2 ref tail1 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as
 xm16 first1 casc drain1 vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm17 first2 casc drain2 vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * LVT diodes hold the outputs near 1.2 V, which keeps the cascodes saturated at 1.62 V,
-* and their W/L of 2.4 keeps the wide-mode gain low and its pole fast enough for a 3 mV
-* coarse overdrive at ss_cold
+* and their W/L of 2.4 keeps the wide-mode gain near 3 and its pole under a nanosecond
 xm18 first1 first1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xm19 first2 first2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * narrow-mode gain boost
 * The cross-coupled pair, 1/1.6 of the diodes, takes about 40 % of the load current
 * once enabled. It cancels most of the diodes' conductance and raises the first-stage
-* gain several times. Both outputs sit at the same level either way, so the threshold
-* does not move between the coarse and the fine phase.
+* gain several times, which keeps the second stage's flicker noise out of the fine
+* decisions. Both outputs sit at the same level either way.
 xm64 first1 first2 cross vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xm65 first2 first1 cross vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * enable switch, on while narrow = 1
@@ -70,16 +84,17 @@ xm72 az_out az_mirror vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=
 xm22 az_out az_b ref vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * second stage, compares the first stage's two outputs
-* 2 uA tail, 2 units of vbn
-xm23 tail2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4 uA tail, 4 units of vbn, for a coarse decision within a nanosecond of the first stage
+xm23 tail2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm24 stage1 first2 tail2 vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm25 stage2 first1 tail2 vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* About half of each load current comes from a source mirrored off the first-stage
-* diode that drives the same side, which adds to the gain.
 xm26 stage1 stage1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm27 stage2 stage2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm53 stage1 first2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm54 stage2 first1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* minimum load current, a quarter unit of vbn each
+* The diode on the side that the pair turns off keeps 0.25 uA, so that output stays within
+* about 0.15 V of the balance point and comes back within a nanosecond.
+xm53 stage1 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm54 stage2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * band limit
 * The capacitor is shorted while narrow = 0, so it joins the outputs with no
@@ -90,7 +105,8 @@ xm30 stage2 narrow_b band2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xm31 stage2 narrow_n band2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm32 band1 narrow_n band2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm33 band1 narrow_b band2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc3 band1 band2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 7 um sides, twice the old area: the 4 uA second stage has half the output resistance
+xc3 band1 band2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * clocked latch, evaluates while clk = 1
 * A 2 um tail and 0.84 um inputs shorten the small-overdrive decision at ss_cold.
@@ -118,11 +134,11 @@ xm52 out out_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 xm55 out_nm set vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm56 out_n out out_nm vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm57 starve set vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* A rising decision waits while about 20 uA from vbn pulls out_n down. The source sits on
+* A rising decision waits while about 26 uA from vbn pulls out_n down. The source sits on
 * the out_n side of the switch, so no charge is shared at the start. The delay is C V / I
 * with a mirrored current, so it grows with the supply and barely with the process,
 * against the latch, which is several times slower at ss_cold than at ff_hot. S_h then
 * opens 2 to 4 ns after the deciding edge at every corner.
-xm73 out_n vbn starve vssa sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=2 ad=0.725 as=1.45 pd=5.58 ps=10.58
+xm73 out_n vbn starve vssa sky130_fd_pr__nfet_01v8 w=6.5 l=0.5 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=13.58
 xm58 out_n out vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends comparator

@@ -90,6 +90,15 @@ xmb6 pb pb vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32
 * 2.5 pF, half the first cut, for a faster start; a quarter left 48 degrees of margin
 xcc gate vssr sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
+* start-up clamp
+* From power-up, or from an operating point with the clock still, the OTA's 4 uA took
+* about 0.5 us to slew gate up to its working level. xk holds gate no lower than a replica
+* of xmf at 0.2 uA on va; at the working 6 uA gate sits about 0.1 V higher and xk is off.
+xkp pre2 vbp vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkr2 pre2 pre2 pre vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkr1 pre pre va vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xk vddr pre2 gate vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * follower that forces va on node, and the output mirror
 xmf drain gate node vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmd drain drain vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58

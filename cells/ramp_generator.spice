@@ -1,8 +1,10 @@
 * Ramp generator for 256 columns
 .subckt ramp_generator level0 level1 level2 level3 level4 range az run clk iref ramp_c ramp_f vref vrefc vx vbn vddr vdda vssa
++ even1 even2 even3 even4 odd1 odd2 odd3 odd4
 
 xbias iref vbn vx vbias_c vbias_r vbias_s istring vdda vddr vssa bias
-xdac level0 level1 level2 level3 level4 range az tap_c tap_r tap_s va istring vddr vssa staircase_dac
+* level0 selects the bus, and level1 to level4 are unused because each bus has its own code
+xdac level0 even1 even2 even3 even4 odd1 odd2 odd3 odd4 range az tap_c tap_r tap_s va istring vddr vssa staircase_dac
 
 * followers
 xfc tap_c ramp_c vbias_c vddr vssa miller_follower

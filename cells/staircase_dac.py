@@ -1,13 +1,25 @@
-"""Writes cells/staircase_dac.spice: the string, its 36 tap switches and their decoder are regular enough to generate."""
+"""Writes cells/staircase_dac.spice: the string, its two tap buses and their decoders are regular enough to generate."""
 
 import sys
 from pathlib import Path
 
-# 50 ohm unit, 25 mV at 500 uA
-W_UNIT, L_UNIT = 20, 1.815
+# 12.5 ohm unit, 25 mV at 2 mA
+# The taps supply the charge of the buses and the follower input at every step, and a
+# 50 ohm string at 500 uA sagged by 1 to 2 mV over a conversion.
+W_UNIT, L_UNIT = 80, 1.815
 # Half and quarter units are wider pieces; their lengths match the unit's head and body
 # resistance at nominal, so the split units add no level error.
 L_HALF, L_QUARTER = 1.811, 1.809
+# bus select delay, about 1 ns from level0 to the select switches
+L_DELAY, W_DELAY = 1.5, 4
+# bus code delay, about 2.5 ns, so the idle bus moves only once the select is done
+L_LATE, W_LATE = 10, 7
+# Wider switches charge the follower input faster, but their channel charge comes from
+# the string at every step and sags its top: 8 and 4 um are the compromise.
+W_SELECT = 8
+W_TAPSW = 4
+# tap capacitors, 2 pF
+W_TAP = 32
 def mos(name, d, g, s, b, typ, w, l, nf=1):
     a = 0.29 * w; p = 2 * (w + 0.29)
     t = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}[typ]
@@ -27,13 +39,33 @@ w("* The second input device is common-gate from vb, so the shifter needs no vdd
 w("* and draws no static current.")
 w(mos("m1", "a", "in", "vssr", "vssr", "n", 4, 0.5))
 w(mos("m2", "b", "vb", "in", "vssr", "n", 4, 0.5))
-w(mos("m3", "a", "b", "vddr", "vddr", "p", 0.42, 1))
-w(mos("m4", "b", "a", "vddr", "vddr", "p", 0.42, 1))
+w("* pull-ups of 1/0.5 for a fast rising edge, still well below the 4 um pull-downs")
+w(mos("m3", "a", "b", "vddr", "vddr", "p", 1, 0.5))
+w(mos("m4", "b", "a", "vddr", "vddr", "p", 1, 0.5))
 w(mos("m5", "q", "a", "vssr", "vssr", "n", 1, 0.5))
 w(mos("m6", "q", "a", "vddr", "vddr", "p", 2, 0.5))
 w(mos("m7", "qb", "b", "vssr", "vssr", "n", 1, 0.5))
 w(mos("m8", "qb", "b", "vddr", "vddr", "p", 2, 0.5))
 w(".ends staircase_dac_shift")
+w("")
+w(".subckt staircase_dac_delay in q qb vddr vssr length=1 side=1")
+w("* Both outputs come from the one RC node, so the delay is the same for either edge. The")
+w("* cross-coupled NOR pair lets an output rise only once the other has fallen, so two tap")
+w("* switches of a row never short the string.")
+w(mos("m1", "x", "in", "vssr", "vssr", "n", 1, 0.5))
+w(mos("m2", "x", "in", "vddr", "vddr", "p", 2, 0.5))
+w("xr1 x xd vssr sky130_fd_pr__res_high_po_0p35 l={length}")
+w("xc1 xd vssr sky130_fd_pr__cap_mim_m3_1 w={side} l={side}")
+w(mos("m3", "y", "xd", "vssr", "vssr", "n", 1, 0.5))
+w(mos("m4", "y", "xd", "vddr", "vddr", "p", 2, 0.5))
+w(mos("m5", "yb", "y", "vssr", "vssr", "n", 1, 0.5))
+w(mos("m6", "yb", "y", "vddr", "vddr", "p", 2, 0.5))
+for pin, a, b in (("q", "yb", "qb"), ("qb", "y", "q")):
+    w(mos(f"m{pin}1", f"{pin}_m", a, "vddr", "vddr", "p", 12, 0.5))
+    w(mos(f"m{pin}2", pin, b, f"{pin}_m", "vddr", "p", 12, 0.5))
+    w(mos(f"m{pin}3", pin, a, "vssr", "vssr", "n", 3, 0.5))
+    w(mos(f"m{pin}4", pin, b, "vssr", "vssr", "n", 3, 0.5))
+w(".ends staircase_dac_delay")
 w("")
 w(".subckt staircase_dac_nor2 a b y vddr vssr")
 w(mos("m1", "m", "a", "vddr", "vddr", "p", 4, 0.5))
@@ -51,7 +83,7 @@ for i, g in enumerate("abcd"):
     w(mos(f"m{5+i}", "y", g, "vssr", "vssr", "n", 1, 0.5))
 w(".ends staircase_dac_nor4")
 w("")
-w(".subckt staircase_dac level0 level1 level2 level3 level4 range az out vref vrefc va top vddr vssr")
+w(".subckt staircase_dac level0 even1 even2 even3 even4 odd1 odd2 odd3 odd4 range az out vref vrefc va top vddr vssr")
 w("")
 w("* shifter gate bias, about 1.8 V")
 w(mos("mb1", "vb", "vssr", "vddr", "vddr", "p", 0.42, 20))
@@ -59,39 +91,71 @@ w(mos("mb2", "vb", "vb", "nb", "vssr", "n", 1, 1))
 w(mos("mb3", "nb", "nb", "vssr", "vssr", "n", 1, 1))
 w("")
 w("* control inputs")
-names = ["level0", "level1", "level2", "level3", "level4", "range", "az"]
-short = ["b0", "b1", "b2", "b3", "b4", "rb", "az"]
+names = ["level0"] + [f"{p}{i}" for p in ("even", "odd") for i in range(1, 5)] + ["range", "az"]
+short = ["s0"] + [f"{p}{i}" for p in "eo" for i in range(1, 5)] + ["rb", "az"]
 for n, s in zip(names, short):
-    w(f"xs{s} {n} {s} {s}_n vb vddr vssr staircase_dac_shift")
+    if s[0] in "eo":
+        w(f"xs{s} {n} {s}_s {s}_s_n vb vddr vssr staircase_dac_shift")
+        w(f"xd{s} {s}_s {s} {s}_n vddr vssr staircase_dac_delay length={L_LATE:g} side={W_LATE:g}")
+    else:
+        w(f"xs{s} {n} {s} {s}_n vb vddr vssr staircase_dac_shift")
 w("")
-w("* column lines, level bits 1 and 0")
-for b in range(4):
-    l1 = "b1_n" if (b >> 1) & 1 else "b1"
-    l0 = "b0_n" if b & 1 else "b0"
-    w(f"xc{b} {l1} {l0} col{b} vddr vssr staircase_dac_nor2")
-w("")
-w("* row lines, level bits 4 to 2 and range")
-rows = [0, 1, 2, 3, 4, 7]
-for r in "ab":
-    rl = "rb" if r == "a" else "rb_n"
-    for a in rows:
-        lits = ["b4_n" if (a >> 2) & 1 else "b4", "b3_n" if (a >> 1) & 1 else "b3",
-                "b2_n" if a & 1 else "b2", rl]
-        w(f"xr{r}{a} {' '.join(lits)} row_{r}{a} vddr vssr staircase_dac_nor4")
-w("")
-w("* tap switches, two in series")
+w("* Two buses, even and odd levels. The sequencer moves a bus's code only while the other")
+w("* bus drives the follower, so the tap multiplexer never switches the bus in use.")
+rows = {"e": [0, 1, 2, 3, 4], "o": [0, 1, 2, 3, 4, 7]}
 def tap(r, n):
     if n == 31:
         return "u21h" if r == "a" else "u20t"
     return node(20 + (2 if r == "a" else 1) * n)
-for r in "ab":
-    for a in rows:
-        for b in range(4):
-            n = 4 * a + b
-            if n > 17 and n != 31:
-                continue
-            w(mos(f"mt{r}{n}", f"bus_{r}{a}", f"col{b}", tap(r, n), "vssr", "n", 4, 0.5))
-        w(mos(f"mr{r}{a}", "out", f"row_{r}{a}", f"bus_{r}{a}", "vssr", "n", 8, 0.5))
+for p in "eo":
+    w("")
+    w(f"* {'even' if p == 'e' else 'odd'} bus row lines, code bits 4 to 2 and range")
+    for r in "ab":
+        rl = "rb" if r == "a" else "rb_n"
+        for a in rows[p]:
+            lits = [f"{p}4_n" if (a >> 2) & 1 else f"{p}4", f"{p}3_n" if (a >> 1) & 1 else f"{p}3",
+                    f"{p}2_n" if a & 1 else f"{p}2", rl]
+            w(f"xr{p}{r}{a} {' '.join(lits)} row_{p}{r}{a} vddr vssr staircase_dac_nor4")
+    w("")
+    w(f"* {'even' if p == 'e' else 'odd'} bus tap switches, each on its own row and column decode")
+    w("* Only the chosen tap switch of a bus is on, so the other row nodes float and draw no")
+    w("* charge from the string when a code bit moves.")
+    parity = 0 if p == "e" else 1
+    for r in "ab":
+        for a in rows[p]:
+            w(f"xi{p}{r}{a} row_{p}{r}{a} row_{p}{r}{a} row_{p}{r}{a}_n vddr vssr staircase_dac_nor2")
+            for c in range(2):
+                n = 4 * a + 2 * c + parity
+                if n > 17 and n != 31:
+                    continue
+                col_n = f"{p}1_n" if c else f"{p}1"
+                w(f"xg{p}{r}{n} row_{p}{r}{a}_n {col_n} tap_{p}{r}{n} vddr vssr staircase_dac_nor2")
+                w(mos(f"mt{p}{r}{n}", f"bus_{p}{r}{a}", f"tap_{p}{r}{n}", tap(r, n), "vssr", "n", W_TAPSW, 0.5, 4))
+            w(mos(f"mr{p}{r}{a}", f"bus_{p}", f"row_{p}{r}{a}", f"bus_{p}{r}{a}", "vssr", "n", 2 * W_TAPSW, 0.5, 8))
+w("")
+w("* bus select delay")
+w("* The select waits for a fixed RC so that RAMP_C holds still for 1 ns after the level")
+w("* change, while the deciding column's S_h opens.")
+w(f"xds0 s0 r_n r vddr vssr staircase_dac_delay length={L_DELAY:g} side={W_DELAY:g}")
+w("")
+w("* select drivers, make before break")
+w("* Each switch turns on through a strong device and off through a weak one, so both buses")
+w("* drive the follower input for a moment and it only ever moves towards the new level.")
+for p, g in (("o", "r"), ("e", "r_n")):
+    w(mos(f"mn{p}1", f"sel_{p}", g, "vssr", "vssr", "n", 0.5, 1))
+    w(mos(f"mn{p}2", f"sel_{p}", g, "vddr", "vddr", "p", 1.5, 0.5))
+    w(mos(f"mp{p}1", f"sel_{p}_n", f"sel_{p}", "vssr", "vssr", "n", 3, 0.5))
+    w(mos(f"mp{p}2", f"sel_{p}_n", f"sel_{p}", "vddr", "vddr", "p", 1, 1))
+w("")
+w("* bus select switches, complementary so that their gate charge cancels")
+for p in "eo":
+    w(mos(f"ms{p}1", "out", f"sel_{p}", f"bus_{p}", "vssr", "n", W_SELECT, 0.5, 2))
+    w(mos(f"ms{p}2", "out", f"sel_{p}_n", f"bus_{p}", "vddr", "p", W_SELECT, 0.5, 2))
+w("")
+w("* estimated wire loads")
+w("cw1 out vssr 20f")
+w("cw2 bus_e vssr 20f")
+w("cw3 bus_o vssr 20f")
 w("")
 w("* VREFC: the VREF tap during auto-zero, half a coarse step below it otherwise")
 w("xq0 az rb vc_a vddr vssr staircase_dac_nor2")
@@ -109,10 +173,18 @@ w("* The multiplexer kicks every tap at each level change, and VREF must stay qu
 w("xrf u24 vref vssr sky130_fd_pr__res_high_po_0p35 l=9")
 w("xcf vref vssr sky130_fd_pr__cap_mim_m3_1 w=71 l=71")
 w("")
+w("* tap decoupling")
+w("* The buses and the follower input draw charge from their taps at every step. Without")
+w("* these 2 pF a tap in use moved by several mV; with them it moves by about 1 mV at most.")
+for i in range(20, 54):
+    w(f"xcd{i} {node(i)} vssr sky130_fd_pr__cap_mim_m3_1 w={W_TAP:g} l={W_TAP:g}")
+for t in ("u20t", "u21h"):
+    w(f"xcd{t} {t} vssr sky130_fd_pr__cap_mim_m3_1 w={W_TAP:g} l={W_TAP:g}")
+w("")
 w("* top decoupling, so the taps see about half the string at high frequency")
 w("xct top vssr sky130_fd_pr__cap_mim_m3_1 w=100 l=100")
 w("")
-w("* string, 50 ohm units at 500 uA")
+w("* string, 12.5 ohm units at 2 mA")
 w("* Auto-zero taps: three quarters of unit 20 for range B, half of unit 21 for range A.")
 w("* VREFC of range B: half of unit 23.")
 def unit(name, a, b):

@@ -6,13 +6,36 @@
 * and draws no static current.
 xm1 a in vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2 b vb in vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3 a b vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm4 b a vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pull-ups of 1/0.5 for a fast rising edge, still well below the 4 um pull-downs
+xm3 a b vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4 b a vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm5 q a vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm6 q a vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm7 qb b vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm8 qb b vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends staircase_dac_shift
+
+.subckt staircase_dac_delay in q qb vddr vssr length=1 side=1
+* Both outputs come from the one RC node, so the delay is the same for either edge. The
+* cross-coupled NOR pair lets an output rise only once the other has fallen, so two tap
+* switches of a row never short the string.
+xm1 x in vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm2 x in vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1 x xd vssr sky130_fd_pr__res_high_po_0p35 l={length}
+xc1 xd vssr sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
+xm3 y xd vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4 y xd vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5 yb y vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm6 yb y vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq1 q_m yb vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmq2 q qb q_m vddr sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmq3 q yb vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmq4 q qb vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmqb1 qb_m y vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmqb2 qb q qb_m vddr sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmqb3 qb y vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmqb4 qb q vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends staircase_dac_delay
 
 .subckt staircase_dac_nor2 a b y vddr vssr
 xm1 m a vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -32,7 +55,7 @@ xm7 y c vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 xm8 y d vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends staircase_dac_nor4
 
-.subckt staircase_dac level0 level1 level2 level3 level4 range az out vref vrefc va top vddr vssr
+.subckt staircase_dac level0 even1 even2 even3 even4 odd1 odd2 odd3 odd4 range az out vref vrefc va top vddr vssr
 
 * shifter gate bias, about 1.8 V
 xmb1 vb vssr vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -40,85 +63,210 @@ xmb2 vb vb nb vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 xmb3 nb nb vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * control inputs
-xsb0 level0 b0 b0_n vb vddr vssr staircase_dac_shift
-xsb1 level1 b1 b1_n vb vddr vssr staircase_dac_shift
-xsb2 level2 b2 b2_n vb vddr vssr staircase_dac_shift
-xsb3 level3 b3 b3_n vb vddr vssr staircase_dac_shift
-xsb4 level4 b4 b4_n vb vddr vssr staircase_dac_shift
+xss0 level0 s0 s0_n vb vddr vssr staircase_dac_shift
+xse1 even1 e1_s e1_s_n vb vddr vssr staircase_dac_shift
+xde1 e1_s e1 e1_n vddr vssr staircase_dac_delay length=10 side=7
+xse2 even2 e2_s e2_s_n vb vddr vssr staircase_dac_shift
+xde2 e2_s e2 e2_n vddr vssr staircase_dac_delay length=10 side=7
+xse3 even3 e3_s e3_s_n vb vddr vssr staircase_dac_shift
+xde3 e3_s e3 e3_n vddr vssr staircase_dac_delay length=10 side=7
+xse4 even4 e4_s e4_s_n vb vddr vssr staircase_dac_shift
+xde4 e4_s e4 e4_n vddr vssr staircase_dac_delay length=10 side=7
+xso1 odd1 o1_s o1_s_n vb vddr vssr staircase_dac_shift
+xdo1 o1_s o1 o1_n vddr vssr staircase_dac_delay length=10 side=7
+xso2 odd2 o2_s o2_s_n vb vddr vssr staircase_dac_shift
+xdo2 o2_s o2 o2_n vddr vssr staircase_dac_delay length=10 side=7
+xso3 odd3 o3_s o3_s_n vb vddr vssr staircase_dac_shift
+xdo3 o3_s o3 o3_n vddr vssr staircase_dac_delay length=10 side=7
+xso4 odd4 o4_s o4_s_n vb vddr vssr staircase_dac_shift
+xdo4 o4_s o4 o4_n vddr vssr staircase_dac_delay length=10 side=7
 xsrb range rb rb_n vb vddr vssr staircase_dac_shift
 xsaz az az az_n vb vddr vssr staircase_dac_shift
 
-* column lines, level bits 1 and 0
-xc0 b1 b0 col0 vddr vssr staircase_dac_nor2
-xc1 b1 b0_n col1 vddr vssr staircase_dac_nor2
-xc2 b1_n b0 col2 vddr vssr staircase_dac_nor2
-xc3 b1_n b0_n col3 vddr vssr staircase_dac_nor2
+* Two buses, even and odd levels. The sequencer moves a bus's code only while the other
+* bus drives the follower, so the tap multiplexer never switches the bus in use.
 
-* row lines, level bits 4 to 2 and range
-xra0 b4 b3 b2 rb row_a0 vddr vssr staircase_dac_nor4
-xra1 b4 b3 b2_n rb row_a1 vddr vssr staircase_dac_nor4
-xra2 b4 b3_n b2 rb row_a2 vddr vssr staircase_dac_nor4
-xra3 b4 b3_n b2_n rb row_a3 vddr vssr staircase_dac_nor4
-xra4 b4_n b3 b2 rb row_a4 vddr vssr staircase_dac_nor4
-xra7 b4_n b3_n b2_n rb row_a7 vddr vssr staircase_dac_nor4
-xrb0 b4 b3 b2 rb_n row_b0 vddr vssr staircase_dac_nor4
-xrb1 b4 b3 b2_n rb_n row_b1 vddr vssr staircase_dac_nor4
-xrb2 b4 b3_n b2 rb_n row_b2 vddr vssr staircase_dac_nor4
-xrb3 b4 b3_n b2_n rb_n row_b3 vddr vssr staircase_dac_nor4
-xrb4 b4_n b3 b2 rb_n row_b4 vddr vssr staircase_dac_nor4
-xrb7 b4_n b3_n b2_n rb_n row_b7 vddr vssr staircase_dac_nor4
+* even bus row lines, code bits 4 to 2 and range
+xrea0 e4 e3 e2 rb row_ea0 vddr vssr staircase_dac_nor4
+xrea1 e4 e3 e2_n rb row_ea1 vddr vssr staircase_dac_nor4
+xrea2 e4 e3_n e2 rb row_ea2 vddr vssr staircase_dac_nor4
+xrea3 e4 e3_n e2_n rb row_ea3 vddr vssr staircase_dac_nor4
+xrea4 e4_n e3 e2 rb row_ea4 vddr vssr staircase_dac_nor4
+xreb0 e4 e3 e2 rb_n row_eb0 vddr vssr staircase_dac_nor4
+xreb1 e4 e3 e2_n rb_n row_eb1 vddr vssr staircase_dac_nor4
+xreb2 e4 e3_n e2 rb_n row_eb2 vddr vssr staircase_dac_nor4
+xreb3 e4 e3_n e2_n rb_n row_eb3 vddr vssr staircase_dac_nor4
+xreb4 e4_n e3 e2 rb_n row_eb4 vddr vssr staircase_dac_nor4
 
-* tap switches, two in series
-xmta0 bus_a0 col0 u20 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmta1 bus_a0 col1 u22 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmta2 bus_a0 col2 u24 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmta3 bus_a0 col3 u26 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmra0 out row_a0 bus_a0 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmta4 bus_a1 col0 u28 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmta5 bus_a1 col1 u30 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmta6 bus_a1 col2 u32 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmta7 bus_a1 col3 u34 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmra1 out row_a1 bus_a1 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmta8 bus_a2 col0 u36 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmta9 bus_a2 col1 u38 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmta10 bus_a2 col2 u40 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmta11 bus_a2 col3 u42 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmra2 out row_a2 bus_a2 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmta12 bus_a3 col0 u44 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmta13 bus_a3 col1 u46 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmta14 bus_a3 col2 u48 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmta15 bus_a3 col3 u50 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmra3 out row_a3 bus_a3 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmta16 bus_a4 col0 u52 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmta17 bus_a4 col1 top vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmra4 out row_a4 bus_a4 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmta31 bus_a7 col3 u21h vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmra7 out row_a7 bus_a7 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmtb0 bus_b0 col0 u20 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtb1 bus_b0 col1 u21 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtb2 bus_b0 col2 u22 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtb3 bus_b0 col3 u23 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrb0 out row_b0 bus_b0 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmtb4 bus_b1 col0 u24 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtb5 bus_b1 col1 u25 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtb6 bus_b1 col2 u26 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtb7 bus_b1 col3 u27 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrb1 out row_b1 bus_b1 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmtb8 bus_b2 col0 u28 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtb9 bus_b2 col1 u29 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtb10 bus_b2 col2 u30 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtb11 bus_b2 col3 u31 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrb2 out row_b2 bus_b2 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmtb12 bus_b3 col0 u32 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtb13 bus_b3 col1 u33 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtb14 bus_b3 col2 u34 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtb15 bus_b3 col3 u35 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrb3 out row_b3 bus_b3 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmtb16 bus_b4 col0 u36 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmtb17 bus_b4 col1 u37 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrb4 out row_b4 bus_b4 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmtb31 bus_b7 col3 u20t vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrb7 out row_b7 bus_b7 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* even bus tap switches, each on its own row and column decode
+* Only the chosen tap switch of a bus is on, so the other row nodes float and draw no
+* charge from the string when a code bit moves.
+xiea0 row_ea0 row_ea0 row_ea0_n vddr vssr staircase_dac_nor2
+xgea0 row_ea0_n e1 tap_ea0 vddr vssr staircase_dac_nor2
+xmtea0 bus_ea0 tap_ea0 u20 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgea2 row_ea0_n e1_n tap_ea2 vddr vssr staircase_dac_nor2
+xmtea2 bus_ea0 tap_ea2 u24 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrea0 bus_e row_ea0 bus_ea0 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xiea1 row_ea1 row_ea1 row_ea1_n vddr vssr staircase_dac_nor2
+xgea4 row_ea1_n e1 tap_ea4 vddr vssr staircase_dac_nor2
+xmtea4 bus_ea1 tap_ea4 u28 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgea6 row_ea1_n e1_n tap_ea6 vddr vssr staircase_dac_nor2
+xmtea6 bus_ea1 tap_ea6 u32 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrea1 bus_e row_ea1 bus_ea1 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xiea2 row_ea2 row_ea2 row_ea2_n vddr vssr staircase_dac_nor2
+xgea8 row_ea2_n e1 tap_ea8 vddr vssr staircase_dac_nor2
+xmtea8 bus_ea2 tap_ea8 u36 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgea10 row_ea2_n e1_n tap_ea10 vddr vssr staircase_dac_nor2
+xmtea10 bus_ea2 tap_ea10 u40 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrea2 bus_e row_ea2 bus_ea2 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xiea3 row_ea3 row_ea3 row_ea3_n vddr vssr staircase_dac_nor2
+xgea12 row_ea3_n e1 tap_ea12 vddr vssr staircase_dac_nor2
+xmtea12 bus_ea3 tap_ea12 u44 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgea14 row_ea3_n e1_n tap_ea14 vddr vssr staircase_dac_nor2
+xmtea14 bus_ea3 tap_ea14 u48 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrea3 bus_e row_ea3 bus_ea3 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xiea4 row_ea4 row_ea4 row_ea4_n vddr vssr staircase_dac_nor2
+xgea16 row_ea4_n e1 tap_ea16 vddr vssr staircase_dac_nor2
+xmtea16 bus_ea4 tap_ea16 u52 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrea4 bus_e row_ea4 bus_ea4 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xieb0 row_eb0 row_eb0 row_eb0_n vddr vssr staircase_dac_nor2
+xgeb0 row_eb0_n e1 tap_eb0 vddr vssr staircase_dac_nor2
+xmteb0 bus_eb0 tap_eb0 u20 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgeb2 row_eb0_n e1_n tap_eb2 vddr vssr staircase_dac_nor2
+xmteb2 bus_eb0 tap_eb2 u22 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmreb0 bus_e row_eb0 bus_eb0 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xieb1 row_eb1 row_eb1 row_eb1_n vddr vssr staircase_dac_nor2
+xgeb4 row_eb1_n e1 tap_eb4 vddr vssr staircase_dac_nor2
+xmteb4 bus_eb1 tap_eb4 u24 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgeb6 row_eb1_n e1_n tap_eb6 vddr vssr staircase_dac_nor2
+xmteb6 bus_eb1 tap_eb6 u26 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmreb1 bus_e row_eb1 bus_eb1 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xieb2 row_eb2 row_eb2 row_eb2_n vddr vssr staircase_dac_nor2
+xgeb8 row_eb2_n e1 tap_eb8 vddr vssr staircase_dac_nor2
+xmteb8 bus_eb2 tap_eb8 u28 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgeb10 row_eb2_n e1_n tap_eb10 vddr vssr staircase_dac_nor2
+xmteb10 bus_eb2 tap_eb10 u30 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmreb2 bus_e row_eb2 bus_eb2 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xieb3 row_eb3 row_eb3 row_eb3_n vddr vssr staircase_dac_nor2
+xgeb12 row_eb3_n e1 tap_eb12 vddr vssr staircase_dac_nor2
+xmteb12 bus_eb3 tap_eb12 u32 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgeb14 row_eb3_n e1_n tap_eb14 vddr vssr staircase_dac_nor2
+xmteb14 bus_eb3 tap_eb14 u34 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmreb3 bus_e row_eb3 bus_eb3 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xieb4 row_eb4 row_eb4 row_eb4_n vddr vssr staircase_dac_nor2
+xgeb16 row_eb4_n e1 tap_eb16 vddr vssr staircase_dac_nor2
+xmteb16 bus_eb4 tap_eb16 u36 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmreb4 bus_e row_eb4 bus_eb4 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* odd bus row lines, code bits 4 to 2 and range
+xroa0 o4 o3 o2 rb row_oa0 vddr vssr staircase_dac_nor4
+xroa1 o4 o3 o2_n rb row_oa1 vddr vssr staircase_dac_nor4
+xroa2 o4 o3_n o2 rb row_oa2 vddr vssr staircase_dac_nor4
+xroa3 o4 o3_n o2_n rb row_oa3 vddr vssr staircase_dac_nor4
+xroa4 o4_n o3 o2 rb row_oa4 vddr vssr staircase_dac_nor4
+xroa7 o4_n o3_n o2_n rb row_oa7 vddr vssr staircase_dac_nor4
+xrob0 o4 o3 o2 rb_n row_ob0 vddr vssr staircase_dac_nor4
+xrob1 o4 o3 o2_n rb_n row_ob1 vddr vssr staircase_dac_nor4
+xrob2 o4 o3_n o2 rb_n row_ob2 vddr vssr staircase_dac_nor4
+xrob3 o4 o3_n o2_n rb_n row_ob3 vddr vssr staircase_dac_nor4
+xrob4 o4_n o3 o2 rb_n row_ob4 vddr vssr staircase_dac_nor4
+xrob7 o4_n o3_n o2_n rb_n row_ob7 vddr vssr staircase_dac_nor4
+
+* odd bus tap switches, each on its own row and column decode
+* Only the chosen tap switch of a bus is on, so the other row nodes float and draw no
+* charge from the string when a code bit moves.
+xioa0 row_oa0 row_oa0 row_oa0_n vddr vssr staircase_dac_nor2
+xgoa1 row_oa0_n o1 tap_oa1 vddr vssr staircase_dac_nor2
+xmtoa1 bus_oa0 tap_oa1 u22 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgoa3 row_oa0_n o1_n tap_oa3 vddr vssr staircase_dac_nor2
+xmtoa3 bus_oa0 tap_oa3 u26 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmroa0 bus_o row_oa0 bus_oa0 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xioa1 row_oa1 row_oa1 row_oa1_n vddr vssr staircase_dac_nor2
+xgoa5 row_oa1_n o1 tap_oa5 vddr vssr staircase_dac_nor2
+xmtoa5 bus_oa1 tap_oa5 u30 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgoa7 row_oa1_n o1_n tap_oa7 vddr vssr staircase_dac_nor2
+xmtoa7 bus_oa1 tap_oa7 u34 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmroa1 bus_o row_oa1 bus_oa1 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xioa2 row_oa2 row_oa2 row_oa2_n vddr vssr staircase_dac_nor2
+xgoa9 row_oa2_n o1 tap_oa9 vddr vssr staircase_dac_nor2
+xmtoa9 bus_oa2 tap_oa9 u38 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgoa11 row_oa2_n o1_n tap_oa11 vddr vssr staircase_dac_nor2
+xmtoa11 bus_oa2 tap_oa11 u42 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmroa2 bus_o row_oa2 bus_oa2 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xioa3 row_oa3 row_oa3 row_oa3_n vddr vssr staircase_dac_nor2
+xgoa13 row_oa3_n o1 tap_oa13 vddr vssr staircase_dac_nor2
+xmtoa13 bus_oa3 tap_oa13 u46 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgoa15 row_oa3_n o1_n tap_oa15 vddr vssr staircase_dac_nor2
+xmtoa15 bus_oa3 tap_oa15 u50 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmroa3 bus_o row_oa3 bus_oa3 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xioa4 row_oa4 row_oa4 row_oa4_n vddr vssr staircase_dac_nor2
+xgoa17 row_oa4_n o1 tap_oa17 vddr vssr staircase_dac_nor2
+xmtoa17 bus_oa4 tap_oa17 top vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmroa4 bus_o row_oa4 bus_oa4 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xioa7 row_oa7 row_oa7 row_oa7_n vddr vssr staircase_dac_nor2
+xgoa31 row_oa7_n o1_n tap_oa31 vddr vssr staircase_dac_nor2
+xmtoa31 bus_oa7 tap_oa31 u21h vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmroa7 bus_o row_oa7 bus_oa7 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xiob0 row_ob0 row_ob0 row_ob0_n vddr vssr staircase_dac_nor2
+xgob1 row_ob0_n o1 tap_ob1 vddr vssr staircase_dac_nor2
+xmtob1 bus_ob0 tap_ob1 u21 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgob3 row_ob0_n o1_n tap_ob3 vddr vssr staircase_dac_nor2
+xmtob3 bus_ob0 tap_ob3 u23 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrob0 bus_o row_ob0 bus_ob0 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xiob1 row_ob1 row_ob1 row_ob1_n vddr vssr staircase_dac_nor2
+xgob5 row_ob1_n o1 tap_ob5 vddr vssr staircase_dac_nor2
+xmtob5 bus_ob1 tap_ob5 u25 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgob7 row_ob1_n o1_n tap_ob7 vddr vssr staircase_dac_nor2
+xmtob7 bus_ob1 tap_ob7 u27 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrob1 bus_o row_ob1 bus_ob1 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xiob2 row_ob2 row_ob2 row_ob2_n vddr vssr staircase_dac_nor2
+xgob9 row_ob2_n o1 tap_ob9 vddr vssr staircase_dac_nor2
+xmtob9 bus_ob2 tap_ob9 u29 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgob11 row_ob2_n o1_n tap_ob11 vddr vssr staircase_dac_nor2
+xmtob11 bus_ob2 tap_ob11 u31 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrob2 bus_o row_ob2 bus_ob2 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xiob3 row_ob3 row_ob3 row_ob3_n vddr vssr staircase_dac_nor2
+xgob13 row_ob3_n o1 tap_ob13 vddr vssr staircase_dac_nor2
+xmtob13 bus_ob3 tap_ob13 u33 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgob15 row_ob3_n o1_n tap_ob15 vddr vssr staircase_dac_nor2
+xmtob15 bus_ob3 tap_ob15 u35 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrob3 bus_o row_ob3 bus_ob3 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xiob4 row_ob4 row_ob4 row_ob4_n vddr vssr staircase_dac_nor2
+xgob17 row_ob4_n o1 tap_ob17 vddr vssr staircase_dac_nor2
+xmtob17 bus_ob4 tap_ob17 u37 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrob4 bus_o row_ob4 bus_ob4 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xiob7 row_ob7 row_ob7 row_ob7_n vddr vssr staircase_dac_nor2
+xgob31 row_ob7_n o1_n tap_ob31 vddr vssr staircase_dac_nor2
+xmtob31 bus_ob7 tap_ob31 u20t vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrob7 bus_o row_ob7 bus_ob7 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* bus select delay
+* The select waits for a fixed RC so that RAMP_C holds still for 1 ns after the level
+* change, while the deciding column's S_h opens.
+xds0 s0 r_n r vddr vssr staircase_dac_delay length=1.5 side=4
+
+* select drivers, make before break
+* Each switch turns on through a strong device and off through a weak one, so both buses
+* drive the follower input for a moment and it only ever moves towards the new level.
+xmno1 sel_o r vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmno2 sel_o r vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmpo1 sel_o_n sel_o vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmpo2 sel_o_n sel_o vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmne1 sel_e r_n vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmne2 sel_e r_n vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xmpe1 sel_e_n sel_e vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmpe2 sel_e_n sel_e vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bus select switches, complementary so that their gate charge cancels
+xmse1 out sel_e bus_e vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmse2 out sel_e_n bus_e vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmso1 out sel_o bus_o vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmso2 out sel_o_n bus_o vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* estimated wire loads
+cw1 out vssr 20f
+cw2 bus_e vssr 20f
+cw3 bus_o vssr 20f
 
 * VREFC: the VREF tap during auto-zero, half a coarse step below it otherwise
 xq0 az rb vc_a vddr vssr staircase_dac_nor2
@@ -136,69 +284,109 @@ xmv1 va rb u12 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 xrf u24 vref vssr sky130_fd_pr__res_high_po_0p35 l=9
 xcf vref vssr sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 
+* tap decoupling
+* The buses and the follower input draw charge from their taps at every step. Without
+* these 2 pF a tap in use moved by several mV; with them it moves by about 1 mV at most.
+xcd20 u20 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd21 u21 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd22 u22 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd23 u23 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd24 u24 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd25 u25 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd26 u26 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd27 u27 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd28 u28 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd29 u29 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd30 u30 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd31 u31 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd32 u32 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd33 u33 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd34 u34 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd35 u35 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd36 u36 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd37 u37 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd38 u38 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd39 u39 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd40 u40 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd41 u41 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd42 u42 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd43 u43 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd44 u44 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd45 u45 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd46 u46 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd47 u47 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd48 u48 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd49 u49 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd50 u50 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd51 u51 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd52 u52 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcd53 u53 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcdu20t u20t vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcdu21h u21h vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
 * top decoupling, so the taps see about half the string at high frequency
 xct top vssr sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
-* string, 50 ohm units at 500 uA
+* string, 12.5 ohm units at 2 mA
 * Auto-zero taps: three quarters of unit 20 for range B, half of unit 21 for range A.
 * VREFC of range B: half of unit 23.
-xru0 vssr u1 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru1 u1 u2 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru2 u2 u3 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru3 u3 u4 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru4 u4 u5 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru5 u5 u6 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru6 u6 u7 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru7 u7 u8 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru8 u8 u9 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru9 u9 u10 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru10 u10 u11 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru11 u11 u12 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru12 u12 u13 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru13 u13 u14 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru14 u14 u15 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru15 u15 u16 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru16 u16 u17 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru17 u17 u18 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru18 u18 u19 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru19 u19 u20 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru20a u20 u20q vssr sky130_fd_pr__res_high_po w=80 l=1.809
-xru20b u20q u20h vssr sky130_fd_pr__res_high_po w=80 l=1.809
-xru20c u20h u20t vssr sky130_fd_pr__res_high_po w=80 l=1.809
-xru20d u20t u21 vssr sky130_fd_pr__res_high_po w=80 l=1.809
-xru21a u21 u21h vssr sky130_fd_pr__res_high_po w=40 l=1.811
-xru21b u21h u22 vssr sky130_fd_pr__res_high_po w=40 l=1.811
-xru22 u22 u23 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru23a u23 u23h vssr sky130_fd_pr__res_high_po w=40 l=1.811
-xru23b u23h u24 vssr sky130_fd_pr__res_high_po w=40 l=1.811
-xru24 u24 u25 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru25 u25 u26 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru26 u26 u27 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru27 u27 u28 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru28 u28 u29 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru29 u29 u30 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru30 u30 u31 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru31 u31 u32 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru32 u32 u33 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru33 u33 u34 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru34 u34 u35 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru35 u35 u36 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru36 u36 u37 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru37 u37 u38 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru38 u38 u39 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru39 u39 u40 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru40 u40 u41 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru41 u41 u42 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru42 u42 u43 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru43 u43 u44 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru44 u44 u45 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru45 u45 u46 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru46 u46 u47 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru47 u47 u48 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru48 u48 u49 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru49 u49 u50 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru50 u50 u51 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru51 u51 u52 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru52 u52 u53 vssr sky130_fd_pr__res_high_po w=20 l=1.815
-xru53 u53 top vssr sky130_fd_pr__res_high_po w=20 l=1.815
+xru0 vssr u1 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru1 u1 u2 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru2 u2 u3 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru3 u3 u4 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru4 u4 u5 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru5 u5 u6 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru6 u6 u7 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru7 u7 u8 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru8 u8 u9 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru9 u9 u10 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru10 u10 u11 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru11 u11 u12 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru12 u12 u13 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru13 u13 u14 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru14 u14 u15 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru15 u15 u16 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru16 u16 u17 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru17 u17 u18 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru18 u18 u19 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru19 u19 u20 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru20a u20 u20q vssr sky130_fd_pr__res_high_po w=320 l=1.809
+xru20b u20q u20h vssr sky130_fd_pr__res_high_po w=320 l=1.809
+xru20c u20h u20t vssr sky130_fd_pr__res_high_po w=320 l=1.809
+xru20d u20t u21 vssr sky130_fd_pr__res_high_po w=320 l=1.809
+xru21a u21 u21h vssr sky130_fd_pr__res_high_po w=160 l=1.811
+xru21b u21h u22 vssr sky130_fd_pr__res_high_po w=160 l=1.811
+xru22 u22 u23 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru23a u23 u23h vssr sky130_fd_pr__res_high_po w=160 l=1.811
+xru23b u23h u24 vssr sky130_fd_pr__res_high_po w=160 l=1.811
+xru24 u24 u25 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru25 u25 u26 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru26 u26 u27 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru27 u27 u28 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru28 u28 u29 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru29 u29 u30 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru30 u30 u31 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru31 u31 u32 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru32 u32 u33 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru33 u33 u34 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru34 u34 u35 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru35 u35 u36 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru36 u36 u37 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru37 u37 u38 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru38 u38 u39 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru39 u39 u40 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru40 u40 u41 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru41 u41 u42 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru42 u42 u43 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru43 u43 u44 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru44 u44 u45 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru45 u45 u46 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru46 u46 u47 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru47 u47 u48 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru48 u48 u49 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru49 u49 u50 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru50 u50 u51 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru51 u51 u52 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru52 u52 u53 vssr sky130_fd_pr__res_high_po w=80 l=1.815
+xru53 u53 top vssr sky130_fd_pr__res_high_po w=80 l=1.815
 .ends staircase_dac

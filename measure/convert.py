@@ -2,7 +2,7 @@
 
 Run after a convert deck, in the run's folder (signoff sets SIGNOFF_DIR):
 
-    python3 -m measure.convert --rows quiet,quiet [--columns 8]
+    python3 -m measure.convert --rows quiet,quiet [--columns 8] [--overrange 4]
 """
 
 import argparse
@@ -37,21 +37,33 @@ def need(values, name):
     return values[name]
 
 
-def figures(text, kinds, columns):
-    """Every figure of the bench, from the log's text and the kind of each row in order."""
+def figures(text, kinds, columns, overrange=()):
+    """Every figure of the bench, from the log's text and the kind of each row in order.
+
+    overrange names the columns whose input lies beyond full scale: they must read 1023 with the
+    overrange flag (overrange_ok), and every other figure leaves them out."""
     values = printed_values(text)
     records = logic_log.read(text)
     rows = logic_log.rows(records, columns)
     if len(rows) < len(kinds):
         raise logic_log.LogError(f"the log has {len(rows)} whole rows, the bench asked for {len(kinds)}")
+    if unknown := [col for col in overrange if col not in columns]:
+        raise logic_log.LogError(f"over-range column {unknown} is not one of the bench's")
+    in_range = [col for col in columns if col not in overrange]
     result, by_kind, in_order = {}, {}, []
     for index, kind in enumerate(kinds):
         row = rows[index]
-        row_codes = [codes.checked_code(*row[col]) for col in columns]
-        inputs = [need(values, f"reset_r{index}_c{col}") - need(values, f"signal_r{index}_c{col}") for col in columns]
+        all_codes = {col: codes.checked_code(*row[col]) for col in columns}
+        row_codes = [all_codes[col] for col in in_range]
+        inputs = [need(values, f"reset_r{index}_c{col}") - need(values, f"signal_r{index}_c{col}") for col in in_range]
         by_kind.setdefault(kind, []).append((inputs, row_codes, row))
-        in_order.append(row_codes)
+        in_order.append([all_codes[col] for col in columns])
     result["conversion_max_us"] = timing.conversion_max_us([record for row in rows[:len(kinds)] for pair in row.values() for record in pair])
+
+    # over-range columns: full scale and the flag in every row
+    if overrange:
+        signals = [rows[index][col][1] for index in range(len(kinds)) for col in overrange]
+        result["overrange_ok"] = int(all(signal.code == codes.FULL_SCALE and signal.overrange for signal in signals))
 
     # linearity over the quiet rows together
     quiet = by_kind.get("quiet", [])
@@ -61,10 +73,14 @@ def figures(text, kinds, columns):
         result["error_max_lsb"] = linearity.error_max_lsb(inputs, all_codes)
         result["order_errors"] = linearity.order_errors(inputs, all_codes)
 
-    # reset counts, which must stay clear of the guard and the window's end
+    # reset counts, which must stay clear of the guard and the window's end; a reset that lost
+    # a trip is counted apart, so that it can't hide behind the others' extremes
     resets = [pair[0] for row in rows[:len(kinds)] for pair in row.values()]
-    result["reset_yf_min"] = min(record.yf for record in resets)
-    result["reset_yc_max"] = max(record.yc for record in resets)
+    found = [record for record in resets if record.f_valid and record.c_found]
+    result["reset_misses"] = len(resets) - len(found)
+    if found:
+        result["reset_yf_min"] = min(record.yf for record in found)
+        result["reset_yc_max"] = max(record.yc for record in found)
 
     # ripple: each frequency against the first quiet row, same inputs
     if any(kind not in ("quiet", "dark0", "full0") for kind in kinds) and not quiet:
@@ -78,7 +94,8 @@ def figures(text, kinds, columns):
 
     # crosstalk: the other columns' codes with column 0 dark and at full scale
     if "dark0" in by_kind and "full0" in by_kind:
-        dark, full = by_kind["dark0"][0][1][1:], by_kind["full0"][0][1][1:]
+        others = [position for position, col in enumerate(in_range) if col != 0]
+        dark, full = ([by_kind[kind][0][1][position] for position in others] for kind in ("dark0", "full0"))
         result["crosstalk_lsb"] = ripple.shift_max_lsb(dark, full)
 
     # power over the first row
@@ -93,19 +110,33 @@ def figures(text, kinds, columns):
     return result
 
 
+def column_list(text):
+    return [int(word) for word in text.split(",") if word.strip()]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rows", required=True, help="kind of each row in order: " + ", ".join(ROW_KINDS))
     parser.add_argument("--rows-range-b", help="the rows on range B, where they differ (signoff sets SIGNOFF_RANGE_B)")
     parser.add_argument("--columns", type=int, default=8)
+    parser.add_argument("--overrange", type=column_list, default=[], help="columns beyond full scale, with commas")
+    parser.add_argument("--overrange-range-b", type=column_list, help="the same on range B, where they differ")
     parser.add_argument("--log", help="the ngspice log (default $SIGNOFF_DIR/run.log)")
     args = parser.parse_args(argv)
     range_b = float(os.environ.get("SIGNOFF_RANGE_B", "0") or 0)
     kinds = (args.rows_range_b if args.rows_range_b and range_b else args.rows).split(",")
+    overrange = args.overrange_range_b if args.overrange_range_b is not None and range_b else args.overrange
     if unknown := [kind for kind in kinds if kind not in ROW_KINDS]:
         parser.error(f"unknown row kind {unknown}")
+    if not args.log and not os.environ.get("SIGNOFF_DIR"):
+        parser.error("give --log, or run under signoff, which sets SIGNOFF_DIR")
     log = Path(args.log) if args.log else Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    result = figures(log.read_text(errors="replace"), kinds, list(range(args.columns)))
+    try:
+        result = figures(log.read_text(errors="replace"), kinds, list(range(args.columns)), overrange)
+    except (OSError, ValueError) as error:
+        # LogError, CodeError and FitError are ValueErrors: the run gave no trustworthy figure
+        print(f"measure.convert: {log}: {error}", file=sys.stderr)
+        return 1
     for kind, row_codes in zip(kinds, result.pop("codes")):
         print(f"codes ({kind}): " + " ".join(map(str, row_codes)))
     for name, value in result.items():

@@ -7,7 +7,7 @@ module larquant_cosim #(
   parameter int COLUMNS = 8
 ) (
   input  wire [3*COLUMNS+1:0] digital_in,
-  output wire [9:0]           digital_out
+  output wire [17:0]          digital_out
 );
 
   // d_cosim hands the first node of a vector to its most significant bit, and the Icarus
@@ -30,8 +30,10 @@ module larquant_cosim #(
   logic       coarse;
   logic       hold_release;
   logic       run;
+  logic [3:0] even_tap;
+  logic [3:0] odd_tap;
 
-  assign digital_out = {level, az, sample, coarse, hold_release, run};
+  assign digital_out = {level, az, sample, coarse, hold_release, run, even_tap, odd_tap};
 
   logic [COLUMNS-1:0][9:0] code;
   logic [COLUMNS-1:0]      f_valid;
@@ -59,6 +61,8 @@ module larquant_cosim #(
     .coarse        (coarse),
     .hold_release  (hold_release),
     .run           (run),
+    .even_tap      (even_tap),
+    .odd_tap       (odd_tap),
     .code          (code),
     .f_valid       (f_valid),
     .c_used        (c_used),

@@ -18,6 +18,8 @@ module larquant_logic #(
   output logic                     coarse,
   output logic                     hold_release,
   output logic                     run,
+  output logic [3:0]               even_tap,
+  output logic [3:0]               odd_tap,
 
   output logic [COLUMNS-1:0][9:0]  code,
   output logic [COLUMNS-1:0]       f_valid,
@@ -47,6 +49,8 @@ module larquant_logic #(
     .coarse       (coarse),
     .hold_release (hold_release),
     .run          (run),
+    .even_tap     (even_tap),
+    .odd_tap      (odd_tap),
     .count        (count),
     .converting   (converting),
     .signal_phase (signal_phase)

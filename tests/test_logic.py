@@ -35,10 +35,10 @@ EXPECTED = {
     # 17 * 64 - 24 = 1064 against 0 - 30 = -30: D = 1094, clipped
     5: dict(n=17, yf=24, yc=56, reset_n=0, reset_yf=30, reset_yc=62,
             f_valid=1, c_used=0, overrange=0, reset_miss=0, code=1023),
-    # 2 * 64 - 73 = 55 against 48: D = 7
-    6: dict(n=2, yf=73, yc=0, reset_n=1, reset_yf=16, reset_yc=48,
-            f_valid=1, c_used=0, overrange=0, reset_miss=0, code=7),
-    # F falls at decision 74, after the window, and C never: no code
+    # 2 * 64 - 76 = 52 against 48: D = 4
+    6: dict(n=2, yf=76, yc=0, reset_n=1, reset_yf=16, reset_yc=48,
+            f_valid=1, c_used=0, overrange=0, reset_miss=0, code=4),
+    # F falls at decision 77, after the window, and C never: no code
     7: dict(n=2, yf=0, yc=0, reset_n=1, reset_yf=16, reset_yc=48,
             f_valid=0, c_used=0, overrange=0, reset_miss=0, code=0),
     # both fall at decision 9, the first after the guard: C = 192 - 9 + 32 = 215, reset 48
@@ -50,6 +50,12 @@ EXPECTED = {
     # hold at decision 19 is after the coarse phase
     10: dict(n=31, yf=0, yc=0, reset_n=1, reset_yf=16, reset_yc=48,
              f_valid=0, c_used=0, overrange=1, reset_miss=0, code=1023),
+    # C at decision 76: 17 * 64 - 76 + 32 = 1044 against 64 - 48 + 32 = 48
+    11: dict(n=17, yf=0, yc=76, reset_n=1, reset_yf=16, reset_yc=48,
+             f_valid=0, c_used=1, overrange=0, reset_miss=0, code=996),
+    # C at decision 77 is after the window, and F fell in the guard: no code
+    12: dict(n=17, yf=0, yc=0, reset_n=1, reset_yf=16, reset_yc=48,
+             f_valid=0, c_used=0, overrange=0, reset_miss=0, code=0),
 }
 
 LINE = re.compile(r"^(case|controls|reset|unknown_outputs)\b(.*)$")
@@ -116,6 +122,10 @@ def changes(simulation, signal):
         previous = record[signal]
 
 
+SIGNAL_START = 141
+WINDOW = 76
+
+
 def test_row_timing(simulation):
     row0 = row_start_ns(simulation)
 
@@ -123,26 +133,47 @@ def test_row_timing(simulation):
         return [round((t - row0) / 10) for t, v in changes(simulation, signal) if v == value]
 
     assert rows("az", 0)[:1] == [20]
-    assert rows("sample", 0)[:2] == [22, 135]
-    assert rows("sample", 1)[:2] == [101, 213]
-    assert rows("run", 1)[:3] == [26, 138, 213 + 26]
-    assert rows("run", 0)[:2] == [26 + 73, 138 + 73]
-    assert rows("coarse", 1)[:2] == [26, 138]
-    assert rows("coarse", 0)[:2] == [26 + 18, 138 + 18]
-    assert rows("release", 0)[:2] == [26, 138]
+    assert rows("sample", 0)[:2] == [22, 138]
+    assert rows("sample", 1)[:2] == [104, 219]
+    assert rows("run", 1)[:3] == [26, SIGNAL_START, 219 + 26]
+    assert rows("run", 0)[:2] == [26 + WINDOW, SIGNAL_START + WINDOW]
+    assert rows("coarse", 1)[:2] == [26, SIGNAL_START]
+    assert rows("coarse", 0)[:2] == [26 + 18, SIGNAL_START + 18]
+    assert rows("release", 0)[:2] == [26, SIGNAL_START]
 
 
 def test_staircase(simulation):
     row0 = row_start_ns(simulation)
     levels = {round((t - row0) / 10): v for t, v in changes(simulation, "level")}
     # the tap while the pixel is sampled, level 0 from the end of sampling to the conversion
-    assert levels[101] == 31
-    assert levels[135] == 0
+    assert levels[104] == 31
+    assert levels[138] == 0
     for count in range(1, 18):
-        assert levels[138 + count] == count
-    assert max(r for r in levels if 138 <= r < 138 + 73) == 138 + 17
-    assert levels[138 + 73] == 0
-    assert not any(138 < r < 138 + 73 and v == 31 for r, v in levels.items())
+        assert levels[SIGNAL_START + count] == count
+    assert max(r for r in levels if SIGNAL_START <= r < SIGNAL_START + WINDOW) == SIGNAL_START + 17
+    assert levels[SIGNAL_START + WINDOW] == 0
+    assert not any(SIGNAL_START < r < SIGNAL_START + WINDOW and v == 31 for r, v in levels.items())
+
+
+def test_staircase_buses(simulation):
+    # At every change the bus of the level's parity carries the level, and the idle bus holds
+    # the level that follows on it: the next level of the row sequence of its own parity.
+    records = simulation["controls"]
+    sequence = [r["level"] for r in records]
+    checked = 0
+    for index, record in enumerate(records):
+        level = record["level"]
+        active, idle = ("even", "odd") if level % 2 == 0 else ("odd", "even")
+        assert record[active] == level, record
+        later = [v for v in sequence[index + 1:] if v % 2 != level % 2]
+        if later:
+            assert record[idle] == later[0], (record, later[0])
+            checked += 1
+    assert checked >= 2 * 17
+    # the tap is prepared on the odd bus in the two counts after the window
+    row0 = row_start_ns(simulation)
+    after = [r for r in records if round((r["t_ns"] - row0) / 10) == SIGNAL_START + WINDOW]
+    assert after and after[0]["level"] == 0 and after[0]["odd"] == 31
 
 
 def test_outputs_on_falling_edge(simulation):
@@ -151,7 +182,8 @@ def test_outputs_on_falling_edge(simulation):
         assert (record["t_ns"] - row0) % 10 == 0, record
 
 
-def test_code_ready_in_time(simulation):
-    row0 = row_start_ns(simulation)
+def test_code_ready_by_cycle_79(simulation):
+    start = row_start_ns(simulation) + 10 * SIGNAL_START
     for record in simulation["case"]:
-        assert record["ready_ns"] - (row0 + 1380) <= 750
+        # after the window's last decision, and within 0.79 us of the start
+        assert 10 * WINDOW < record["ready_ns"] - start <= 790

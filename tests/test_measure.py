@@ -1,13 +1,17 @@
 """Known answers for the project's measurements."""
 
 import math
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from measure import codes, linearity, logic_log, noise, power, ripple, timing
 
-CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 
 
 def records(name):
@@ -61,9 +65,37 @@ def test_empty_log_fails():
         logic_log.read("ngspice ran, and the logic printed nothing\n")
 
 
-def test_missing_log_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        (tmp_path / "run.log").read_text()
+def run_convert(folder, *arguments, range_b=0):
+    environment = {**os.environ, "SIGNOFF_DIR": str(folder), "SIGNOFF_RANGE_B": str(range_b)}
+    return subprocess.run([sys.executable, "-m", "measure.convert", *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_run_folder_without_log_fails(tmp_path):
+    done = run_convert(tmp_path, "--rows", "quiet")
+    assert done.returncode != 0
+    assert " = " not in done.stdout
+
+
+def test_garbled_log_fails_the_entry_point(tmp_path):
+    (tmp_path / "run.log").write_text((CASES / "row_garbled.log").read_text())
+    done = run_convert(tmp_path, "--rows", "quiet", "--columns", "1")
+    assert done.returncode != 0
+    assert " = " not in done.stdout
+
+
+def test_entry_point_reads_range_b_rows_and_over_range(tmp_path):
+    (tmp_path / "run.log").write_text((CASES / "convert8_range_b.log").read_text())
+    arguments = ["--rows", "quiet,1mhz,10mhz", "--rows-range-b", "quiet", "--overrange-range-b", "4"]
+    done = run_convert(tmp_path, *arguments, range_b=1)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert figures["overrange_ok"] == "1"
+    assert float(figures["error_max_lsb"]) < 0.5
+    assert float(figures["conversion_max_us"]) == pytest.approx(0.775)
+    assert "codes (quiet): 975 976 902 535 1023 553 983 1001" in done.stdout
+    # the same log holds one row, where range A asks for three
+    assert run_convert(tmp_path, *arguments, range_b=0).returncode != 0
 
 
 # straight line and order
@@ -81,6 +113,16 @@ def test_error_max_sees_one_bent_code():
     error = linearity.error_max_lsb(inputs, bent)
     assert 1.5 < error < 2.0
     assert linearity.error_max_lsb(inputs, line) == pytest.approx(0, abs=1e-9)
+
+
+def test_error_max_picks_the_worst_in_both_orders():
+    inputs = [0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]
+    line = [1280 * x for x in inputs]
+    for small, large in ((2, 6), (6, 2)):
+        bent = line[:]
+        bent[small] += 1.0
+        bent[large] -= 3.0
+        assert 2.5 < linearity.error_max_lsb(inputs, bent) < 3.5
 
 
 def test_order_errors_both_orders():
@@ -109,18 +151,38 @@ def test_conversion_time_picks_longest_and_catches_swapped_edges():
         timing.conversion_max_us([swapped])
 
 
+def test_conversion_time_of_nothing_fails():
+    with pytest.raises(ValueError):
+        timing.conversion_max_us([])
+
+
 def test_column_power_known_answer_and_sign():
     assert power.column_power_uw(1.8, 29e-6, 2.8, 5e-6) == pytest.approx(66.2)
     with pytest.raises(ValueError):
         power.column_power_uw(1.8, -29e-6, 2.8, 5e-6)
+    with pytest.raises(ValueError):
+        power.column_power_uw(1.8, 29e-6, 2.8, -5e-6)
     assert power.ramp_power_mw(3.3, 18e-3) == pytest.approx(59.4)
+    with pytest.raises(ValueError):
+        power.ramp_power_mw(3.3, -18e-3)
+
+
+def test_power_of_a_missing_average_fails():
+    with pytest.raises(ValueError):
+        power.column_power_uw(1.8, math.nan, 2.8, 5e-6)
+    with pytest.raises(ValueError):
+        power.ramp_power_mw(math.nan, 18e-3)
 
 
 def test_ripple_shift_both_orders():
     assert ripple.shift_max_lsb([10, 20, 30], [10, 22, 29]) == 2
     assert ripple.shift_max_lsb([10, 22, 29], [10, 20, 30]) == 2
+    assert ripple.shift_max_lsb([10, 20, 30], [12, 20, 31]) == 2
+    assert ripple.shift_max_lsb([10, 20, 30], [11, 20, 32]) == 2
     with pytest.raises(ValueError):
         ripple.shift_max_lsb([10, 20], [10])
+    with pytest.raises(ValueError):
+        ripple.shift_max_lsb([], [])
     assert ripple.worst_phase_shift(0.6, 0.8) == pytest.approx(1.0)
 
 
@@ -130,6 +192,15 @@ def test_noise_sum_known_answer():
     assert noise.ktc_uv(200e-15, 358.15) == pytest.approx(157.2, rel=0.01)
     with pytest.raises(ValueError):
         noise.one_conversion_uv({"a": -1.0})
+
+
+def test_noise_of_nothing_or_garbage_fails():
+    with pytest.raises(ValueError):
+        noise.one_conversion_uv({})
+    with pytest.raises(ValueError):
+        noise.one_conversion_uv({"a": math.nan})
+    with pytest.raises(ValueError):
+        noise.ktc_uv(-200e-15, 358.15)
 
 
 def test_records_of_the_logic_deck_assemble_to_its_codes():

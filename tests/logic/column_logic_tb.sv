@@ -4,7 +4,7 @@
 
 module column_logic_tb;
 
-  localparam int CASES = 11;
+  localparam int CASES = 13;
 
   // Comparator events as decision counts, 0 for never
   int reset_hold   [CASES];
@@ -36,10 +36,10 @@ module column_logic_tb;
     signal_hold[5] = 18; signal_f_fall[5] = 24; signal_c_rise[5] = 17; signal_c_fall[5] = 56;
     // f_window_end: F falls at the last decision
     reset_hold[6] = 2;  reset_f_fall[6] = 16; reset_c_fall[6] = 48;
-    signal_hold[6] = 3;  signal_f_fall[6] = 73; signal_c_rise[6] = 2;  signal_c_fall[6] = 0;
+    signal_hold[6] = 3;  signal_f_fall[6] = 76; signal_c_rise[6] = 2;  signal_c_fall[6] = 0;
     // no_path: F falls one decision too late, C never
     reset_hold[7] = 2;  reset_f_fall[7] = 16; reset_c_fall[7] = 48;
-    signal_hold[7] = 3;  signal_f_fall[7] = 74; signal_c_rise[7] = 2;  signal_c_fall[7] = 0;
+    signal_hold[7] = 3;  signal_f_fall[7] = 77; signal_c_rise[7] = 2;  signal_c_fall[7] = 0;
     // c_at_guard_end: both fall at the first decision after the guard
     reset_hold[8] = 2;  reset_f_fall[8] = 16; reset_c_fall[8] = 48;
     signal_hold[8] = 4;  signal_f_fall[8] = 9;  signal_c_rise[8] = 3;  signal_c_fall[8] = 9;
@@ -49,6 +49,12 @@ module column_logic_tb;
     // hold_too_late: hold comes at decision 19
     reset_hold[10] = 2; reset_f_fall[10] = 16; reset_c_fall[10] = 48;
     signal_hold[10] = 19; signal_f_fall[10] = 40; signal_c_rise[10] = 18; signal_c_fall[10] = 0;
+    // c_window_end: N = 17, F falls inside the guard, C at the last decision
+    reset_hold[11] = 2; reset_f_fall[11] = 16; reset_c_fall[11] = 48;
+    signal_hold[11] = 18; signal_f_fall[11] = 21; signal_c_rise[11] = 17; signal_c_fall[11] = 76;
+    // c_too_late: as above with C one decision after the window
+    reset_hold[12] = 2; reset_f_fall[12] = 16; reset_c_fall[12] = 48;
+    signal_hold[12] = 18; signal_f_fall[12] = 21; signal_c_rise[12] = 17; signal_c_fall[12] = 77;
   end
 
   // Clock and reset. Unknowns are counted with a reduction XOR, because Icarus takes
@@ -66,6 +72,7 @@ module column_logic_tb;
   // Sequencer
   logic [4:0] level;
   logic       az, sample, coarse, hold_release, run;
+  logic [3:0] even_tap, odd_tap;
   logic [6:0] count;
   logic       converting, signal_phase;
 
@@ -73,6 +80,7 @@ module column_logic_tb;
     .clk (clk), .rst_n (rst_n),
     .level (level), .az (az), .sample (sample), .coarse (coarse),
     .hold_release (hold_release), .run (run),
+    .even_tap (even_tap), .odd_tap (odd_tap),
     .count (count), .converting (converting), .signal_phase (signal_phase)
   );
 
@@ -120,7 +128,7 @@ module column_logic_tb;
         c_fall  = reset_c_fall[k];
       end
       #1;
-      hold   <= hold_at != 0 && decision >= hold_at && decision <= 73;
+      hold   <= hold_at != 0 && decision >= hold_at && decision <= 76;
       comp_f <= hold_at != 0 && decision >= hold_at && (f_fall == 0 || decision < f_fall);
       comp_c <= decision != 0 && decision >= c_rise && (c_fall == 0 || decision < c_fall);
     end
@@ -140,16 +148,16 @@ module column_logic_tb;
   end
 
   // Analog controls, one line a change
-  always @(level, az, sample, coarse, hold_release, run, rst_n)
+  always @(level, az, sample, coarse, hold_release, run, even_tap, odd_tap, rst_n)
     if (rst_n)
-      $display("controls t_ns=%.1f level=%0d az=%0d sample=%0d coarse=%0d release=%0d run=%0d",
-               $realtime, level, az, sample, coarse, hold_release, run);
+      $display("controls t_ns=%.1f level=%0d az=%0d sample=%0d coarse=%0d release=%0d run=%0d even=%0d odd=%0d",
+               $realtime, level, az, sample, coarse, hold_release, run, 2 * even_tap, 2 * odd_tap + 1);
 
   always @(negedge rst_n or posedge rst_n)
     $display("reset t_ns=%.1f rst_n=%0d", $realtime, rst_n);
 
   always @(posedge clk)
-    if (rst_n && (^{level, az, sample, coarse, hold_release, run}) === 1'bx)
+    if (rst_n && (^{level, az, sample, coarse, hold_release, run, even_tap, odd_tap}) === 1'bx)
       unknown_outputs++;
 
   // One row and the start of the next

@@ -38,18 +38,24 @@ loads; no layout is drawn yet). "CI" is `signoff run signoff/larquant.toml` on a
 
 | specification row | limit | result | run |
 |---|---|---|---|
-| typical_linearity (convert16.error_max_lsb) | 1 LSB | 569, unmet: three inputs give no code | convert16 sim, tt |
-| typical_order (convert16.order_errors) | 0 | 13, unmet | convert16 sim, tt |
-| typical_conversion_time (convert16.conversion_max_us) | 0.8 us | 0.746, met | convert16 sim, tt |
-| column_power (convert16.column_power_uw) | 80 uW | 69.5, met | convert16 sim, tt |
-| ramp power (convert16.ramp_power_mw, reported) | 60 mW budget | 58.8 | convert16 sim, tt |
-| codes of the sixteen inputs | | row 0: 0 537 983 6 0 722 912 1022; row 1: 207 536 983 99 339 0 810 990 | convert16 sim, tt |
+| typical_linearity (convert16.error_max_lsb) | 1 LSB | 794, unmet: one input gives no code, the rest read up to 10 LSB high | convert16 sim, tt |
+| typical_order (convert16.order_errors) | 0 | 11, unmet | convert16 sim, tt |
+| typical_conversion_time (convert16.conversion_max_us) | 0.8 us | 0.776, met | convert16 sim, tt |
+| column_power (convert16.column_power_uw) | 80 uW | 91.1, unmet | convert16 sim, tt |
+| codes of the sixteen inputs | | row 0: 208 527 975 5 445 712 0 1014; row 1: 209 528 975 100 334 640 800 983 | convert16 sim, tt |
 | the inputs, in LSB of range A | | row 0: 207.5 527.5 975.5 6 444.4 712 902 1015; row 1: 208.5 528.5 976.5 100.3 333.3 640.7 800.2 983.7 | |
-| corner_linearity, corner_conversion_time, ripple rows | 1.5 LSB, 0.8 us, 1 LSB | not run to the end | convert8 is `make convert8`, outside CI |
-| coarse_step_sigma (step.step_error_lsb) | 0.3 LSB sigma | 3.0 LSB sigma over the 22 samples that converted; 8 of 30 samples lost a trip, unmet | step CI, tt, 30 samples |
-| input_noise (noise.input_noise_uv) | 400 uV | 457 (tt), 476 (ss_cold), 484 (ff_hot), unmet | noise sim, 85 C |
-| loop_stability (stability.pm_min_deg) | 60 deg | 64.3 (tt), 67.4 (ss_cold), 61.4 (ff_hot) | stability sim |
-| ramp_startup (startup.settle_us) | 2 us | 1.45 (tt), 2.11 (ss_cold, unmet), 1.11 (ff_hot) | startup sim |
+| ramp_c_hold_error, ramp_c_excursion (ramp) | 78 uV | 957 and 863, unmet | ramp sim, tt |
+| ramp_c_start (ramp) | at least 1 ns | 0.646, unmet | ramp sim, tt |
+| vref_hold_error, vref_decision_error (ramp) | 78, 200 uV | 632 and 1666, unmet | ramp sim, tt |
+| ramp_f_linearity, ramp_f_plate_error (ramp) | 0.1 LSB | 0.584 and 0.145, unmet | ramp sim, tt |
+| ramp power (ramp.ramp_power_mw, reported) | about 80 mW | 101.5 | ramp sim, tt |
+| coarse_overdrive (comparator) | 1 mV | 1.31, unmet | comparator sim, tt, range A |
+| hold_margin, latch_resolution (comparator) | at least 1 ns, at most 2 ns | 2.07 and 0.77, met | comparator sim, tt, range A |
+| corner_linearity, corner_conversion_time, ripple rows, crosstalk | 1.5 LSB, 0.8 us, 1 LSB, 0.25 LSB | not read on this circuit | convert8 and crosstalk, inside CI |
+| coarse_step_sigma (step.step_error_lsb) | 0.3 LSB sigma | 3.0 LSB sigma over 22 of 30 samples, previous comparator, unmet | step CI, tt, 30 samples |
+| input_noise (noise.input_noise_uv) | 400 uV | 457 (tt), 476 (ss_cold), 484 (ff_hot), previous comparator, unmet | noise sim, 85 C |
+| loop_stability (stability.pm_min_deg) | 60 deg | 64.3 (tt), 67.4 (ss_cold), 61.4 (ff_hot), previous followers | stability sim |
+| ramp_startup (startup.settle_us) | 2 us | 1.65 (tt) with the C.V.f slope; other corners not run on this ramp | startup sim |
 | model rows, logic bench, reset test and flow | | not built | |
 
 Unmet rows and every part not yet built are listed with their reasons in `signoff/pending`, which CI
@@ -83,7 +89,7 @@ make convert16     # the main job: sixteen inputs through the whole channel at t
 make test          # the project's tests (pytest: measurements, logic in Icarus, generated files)
 ```
 
-`make convert8` and `make crosstalk` run the channel benches that are too long for CI.
+`make convert8` and `make crosstalk` run those channel benches alone, at every corner, as `signoff run` does.
 `make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does
 (`.ci/run`). `signoff` is a tool that the project needs and does not contain: it judges the
 benches against the locked limits of the specification. Its last line is the verdict, and only
@@ -109,13 +115,16 @@ CPU of one run of each bench, one thread, from the runs named above. Several run
 
 | bench | simulated | CPU |
 |---|---|---|
-| convert16 | 1.5 us warm-up and two rows, 5.76 us | 59 CPU-minutes (with other runs on the cores) |
-| step | 2.14 us, two columns and bench ramps, per sample | 1.8 min alone, about 2.7 min in CI (30 samples) |
+| convert16 | 1.5 us warm-up and two rows of 219 cycles, 5.9 us | 45 CPU-minutes at tt (2712 s; 1690 s with xtrtol, not adopted) |
+| step | 2.14 us, two columns and bench ramps, per sample | 1.8 min alone, about 2.7 min in CI (30 samples), previous circuit |
 | noise | .ac and .noise | about 10 s a corner |
 | stability | .ac | about 3 s a corner |
-| startup | 3 us from power-up | 210 to 226 s a corner (CI) |
-| convert8 (make convert8) | range A 7.9 us, range B 3.6 us | not run to the end; about 55 and 27 min expected from the channel's rate |
-| crosstalk (make crosstalk) | 5.8 us | not run to the end |
+| startup | 3 us from power-up | 210 to 226 s a corner (CI), previous circuit |
+| ramp | 3.1 us, one conversion into the 256-column bank, then each level held | 14.5 CPU-minutes at tt (869 s) |
+| comparator | threshold searches and the latch probe, one column | not timed |
+| convert8 | range A 7.9 us, range B 3.6 us | about 55 and 27 min a corner expected from the channel's rate; not timed on this circuit |
+| crosstalk | 5.8 us | about 45 min expected; not timed |
 
-The whole CI run (.ci/run on a clean clone with an empty HOME) took about 54 minutes of wall time on
-8 cores, 53 of them in the spec check, against an aim of 30 minutes. It ended SIGNOFF OPEN.
+The last whole CI run, before convert8 and crosstalk moved inside it, took about 54 minutes of wall
+time on 8 cores. With them inside, the whole run is estimated at 77 to 112 minutes, beyond the 60
+allowed; see cpu_budget in signoff/pending.

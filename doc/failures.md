@@ -135,6 +135,30 @@ fine trip in its narrow state, which moved every fine trip towards the window's 
 cycles for RAMP_F was tried in the sequencer. The reworked comparator decides within a count, so the
 head start was taken out again.
 
+**Shared lines against the new budgets (open).** The staircase was rebuilt with an even and an
+odd bus: the idle bus selects the next tap a cycle early, the select goes make-before-break through
+an RC delay of about 1.2 ns, the idle bus's code waits 2.5 ns so a tap is never switched on the bus in
+use, and each tap switch has its own decode so two switches of a row never short the string. The
+first cut switched a tap on the bus in use and shorted string taps through two switches of a row;
+both are fixed as described. The ramp bench (256 columns through real switches, tt) still reads
+RAMP_C 957 uV from its settled level at the S_h opening against 78, an excursion against the step of
+863 uV, VREF 632 uV off at the opening and 1.67 mV at the deciding edge. RAMP_C and VREF sag 0.3 to
+2.2 mV over a conversion; the tap switches' channel charge on the current-fed string top is the
+cause found so far, and it is not fixed.
+
+**String mirror slowed start-up.** The string's current mirror shared its diode with the
+followers' bias and pulled it down at power-up. The mirror has its own 200 uA diode now.
+
+**C.V.f current slewed at start.** The C.V.f reference starts from zero current, and the first
+conversions saw a fine ramp up to 60 % fast. A start-up clamp in the reference brings settle_us at tt
+from 2.25 to 1.65 us with RAMP_F's slope over each conversion included in the start-up bench.
+
+**Coarse decisions still need 1.31 mV (open).** The wide-mode second stage now has minimum-current
+loads (0.25 uA each) in place of the mirrored ones, a 4 uA tail and a latch clock delayed about
+0.3 ns. The comparator bench at tt takes a coarse decision at the first edge only from 1.31 mV past
+the threshold, against 1 mV, and the column's power grew to 91 uW against 80. The coarse current is
+not yet switched down for the fine phase.
+
 ## Benches
 
 **Step bench read clock kicks as trips.** The comparator outputs only change on clock edges, and
@@ -145,3 +169,28 @@ measured by measure/step.py.
 **Transient step limit.** `.tran 0.1n` also caps ngspice's largest step at 0.1 ns, which made the
 channel decks ten times slower. The decks use `.tran 1n`; edges and latch decisions still get short
 steps from the error control.
+
+**set xtrtol=7 moved the codes.** convert16 ran at tt with trtol 1 and with `set xtrtol=7` on the
+same files. The codes were 208 527 975 5 445 712 0 1014 / 209 528 975 100 334 640 800 983 at trtol 1
+and 205 525 973 5 443 709 899 1023 / 207 525 973 98 332 0 797 980 with xtrtol; most inputs moved by
+2 to 3 LSB and a different input lost its code. The run took 1690 s against 2712 s. The same
+comparison on the first channel had moved ten of sixteen codes by 1 to 2 LSB. The option is not
+adopted, so the whole CI run is estimated at 77 to 112 minutes on 8 cores.
+
+**Range B inputs 1000 times too small.** The deck generator wrote the range B LSB as 0.4m/1024
+instead of 0.4/1024, so every range B input sat near zero. Fixed in benches/make_decks.py.
+
+**Lumped bank followed column 0.** The bank's hold came from column 0 in every deck, so convert8
+never loaded the shared lines with its brightest column. Each deck now names the column it follows.
+
+**Late range B decisions past the window.** With the 72-cycle window range B left 1.56 mV at X for
+a late decision; the window is 76 cycles now and the code is ready at 0.776 us.
+
+**The main job hid its codes.** `make convert16` stopped on signoff's exit status before printing the
+codes. It now prints them and returns the status afterwards.
+
+**A missing-log test tested Python.** tests/test_measure.py checked open() on a missing file; it now
+calls the measurement's entry point on a run folder with no log.
+
+**A lost reset trip was hidden.** A reset conversion that gave no trip was not counted anywhere in the report.
+measure/convert.py now counts reset_misses and prints them.
