@@ -43,6 +43,7 @@ lint: $(LOGIC_SOURCES)
 decks:
 	$(PYTHON) cells/staircase_dac.py
 	$(PYTHON) benches/make_decks.py
+	$(PYTHON) benches/make_ramp_deck.py
 
 test: setup rtl
 	$(PYTHON) -m pytest -q tests

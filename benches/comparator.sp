@@ -83,7 +83,7 @@ xcol col clk az sample coarse release comp_f comp_c hold ramp_c ramp_f vref vref
 * deciding edge at 26 ns; its own hold control and hold stage see a staircase that moves at 31 ns.
 vprobe_sum probe_sum_s 0 '0.5*vdd'
 rprobe_sum probe_sum_s probe_sum 10k
-xprobe probe_sum vref clk 0 probe_hold probe_out vbn vdda 0 comparator
+xprobe probe_sum vref clk 0 probe_narrow probe_out vbn vdda 0 comparator
 * R rests on the probe's X level, so that its preamp sits balanced as in the column
 rprobe_ref probe_sum xprobe.ref 100k
 vprobe_input xprobe.stage2 xprobe.stage1 pwl(0 -30m 23n -30m 23.1n {probe_input})
@@ -94,7 +94,7 @@ rprobe_coarse probe_coarse_s probe_coarse 50
 vprobe_stair probe_stair_s 0 pwl(0 0.55 31n 0.55 31.1n '0.55 + dvc')
 rprobe_stair probe_stair_s probe_ramp_c 100
 cprobe_stair probe_ramp_c 0 10p
-xprobe_control probe_out probe_coarse probe_release probe_hold probe_hold_n vdda 0 hold_control
+xprobe_control probe_out probe_coarse probe_release 0 probe_hold probe_hold_n probe_narrow vdda 0 hold_control
 xprobe_hold probe_sum probe_ramp_c vref vref probe_hold probe_hold_n vdda 0 hold_stage
 
 * bench levels for the control script

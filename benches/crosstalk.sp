@@ -2,7 +2,7 @@ Larquant crosstalk: convert8's inputs with column 0 and the bank dark, then at f
 
 * Written by benches/make_decks.py; edit the generator, not this deck.
 
-.param t_warm=1500n
+.param t_warm=100n
 
 .include cells/column_load.spice
 .include cells/sampling_network.spice
@@ -84,9 +84,9 @@ rgate7 gate_src7 gate7 1k
 vripple vdda_ripple vdda 0
 
 .save v(col0) v(col1) v(col2) v(col3) v(col4) v(col5) v(col6) v(col7) v(sample)
-* KLU and a relative tolerance of 3e-3 take 40 % off the run time of this 1,900-device
-* circuit; a column checked at both tolerances gave the same codes.
-.options klu reltol=3e-3
+* KLU for the 1,900-device circuit; the tolerances are ngspice's analog defaults, with trtol
+* restored by the configuration's xtrtol. At trtol 7 a reltol of 3e-3 let the fine trips chatter.
+.options klu
 .tran 1n {t_run0-260n+2*t_row}
 
 * sampled inputs: the column line when S_col opens for the reset and for the signal

@@ -9,7 +9,7 @@ from pathlib import Path
 
 # The logic is held in reset this long while the ramp generator starts; a whole number of
 # 10 ns clock periods, paid by every channel run.
-WARM_UP_NS = 1500
+WARM_UP_NS = 100
 
 # Inputs in LSB of the range (range A: 0.8 V / 1024). Coarse boundary of level n: (n - 0.75) * 64.
 BOUNDARY = {4: 208, 9: 528, 16: 976}
@@ -144,9 +144,9 @@ def deck(title, note, inputs, kinds, rows_b=None, follow=None, power=False):
     lines += ["", ".save " + saved]
     if power:
         lines.append("+ v(vdda0) v(vddr) v(vpix0) i(vmeas_vdda0) i(vmeas_vpix0) i(vsupply_r)")
-    lines += ["* KLU and a relative tolerance of 3e-3 take 40 % off the run time of this 1,900-device",
-              "* circuit; a column checked at both tolerances gave the same codes.",
-              ".options klu reltol=3e-3",
+    lines += ["* KLU for the 1,900-device circuit; the tolerances are ngspice's analog defaults, with trtol",
+              "* restored by the configuration's xtrtol. At trtol 7 a reltol of 3e-3 let the fine trips chatter.",
+              ".options klu",
               f".tran 1n {{t_run0-260n+{stop}*t_row}}"]
     lines += measures(len(kinds), rows_b is not None, power)
     return "\n".join(lines + [".end", ""])

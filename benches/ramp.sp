@@ -1,4 +1,7 @@
 Larquant ramp generator: one reset conversion into 256 columns, then each level held
+
+* Written by benches/make_ramp_deck.py; edit the generator, not this deck.
+
 .param range_b = 0
 .include "cells/bias.spice"
 .include "cells/staircase_dac.spice"
@@ -21,8 +24,8 @@ rclk clk_s clk 50
 
 * sequencer outputs: the tap for 150 cycles, level 0 for 4, the conversion from cycle 154,
 * then 17 to 0 and 0 to the tap as after a conversion, then each level held for 4 cycles
-* The bus codes are the logic's: each bus moves to the next level of its parity once the
-* other bus has taken over.
+* The bus codes follow rtl/sequencer.sv: each bus moves to the next level of its parity
+* once the other bus has taken over.
 vlevel0 level0_s 0 pwl(0 {vdd} 1505n {vdd} 1505.1n 0 1555n 0 1555.1n {vdd} 1565n {vdd} 1565.1n 0 1575n 0 1575.1n {vdd} 1585n {vdd} 1585.1n 0 1595n 0 1595.1n {vdd} 1605n {vdd} 1605.1n 0 1615n 0 1615.1n {vdd} 1625n {vdd} 1625.1n 0 1635n 0 1635.1n {vdd} 1645n {vdd} 1645.1n 0 1655n 0 1655.1n {vdd} 1665n {vdd} 1665.1n 0 1675n 0 1675.1n {vdd} 1685n {vdd} 1685.1n 0 1695n 0 1695.1n {vdd} 1705n {vdd} 1705.1n 0 1715n 0 1715.1n {vdd} 2345n {vdd} 2345.1n 0 2365n 0 2365.1n {vdd} 2405n {vdd} 2405.1n 0 2445n 0 2445.1n {vdd} 2485n {vdd} 2485.1n 0 2525n 0 2525.1n {vdd} 2565n {vdd} 2565.1n 0 2605n 0 2605.1n {vdd} 2645n {vdd} 2645.1n 0 2685n 0 2685.1n {vdd} 2725n {vdd} 2725.1n 0 2765n 0 2765.1n {vdd} 2805n {vdd} 2805.1n 0 2845n 0 2845.1n {vdd} 2885n {vdd} 2885.1n 0 2925n 0 2925.1n {vdd} 2965n {vdd} 2965.1n 0 3005n 0 3005.1n {vdd} 3045n {vdd} 3045.1n 0 3085n 0 3085.1n {vdd})
 rlevel0 level0_s level0 200
 vlevel1 level1_s 0 pwl(0 {vdd} 1505n {vdd} 1505.1n 0 1565n 0 1565.1n {vdd} 1585n {vdd} 1585.1n 0 1605n 0 1605.1n {vdd} 1625n {vdd} 1625.1n 0 1645n 0 1645.1n {vdd} 1665n {vdd} 1665.1n 0 1685n 0 1685.1n {vdd} 1705n {vdd} 1705.1n 0 2365n 0 2365.1n {vdd} 2405n {vdd} 2405.1n 0 2485n 0 2485.1n {vdd} 2565n {vdd} 2565.1n 0 2645n 0 2645.1n {vdd} 2725n {vdd} 2725.1n 0 2805n 0 2805.1n {vdd} 2885n {vdd} 2885.1n 0 2965n 0 2965.1n {vdd} 3045n {vdd} 3045.1n 0)
@@ -72,7 +75,7 @@ cw1 ramp_c 0 2p
 cw2 vref 0 2p
 cw3 ramp_f 0 2p
 
-* integration limited to 0.05 ns: the settling errors read are 78 uV on a 50 mV step
+* Integration is limited to 0.05 ns because the settling errors read are 78 uV on a 50 mV step.
 .tran 0.05n 3145n
 .save v(ramp_c) v(vref) v(ramp_f) v(vddr_s) i(vddr)
 

@@ -22,8 +22,8 @@ rddr vddr_s vddr 0.05
 iref vdda iref 10u
 
 xbias iref vbn vx vbias_c vbias_r vbias_s istring vdda vddr 0 bias
-* string stand-in for the bias output, 54 units of 12.5 ohm
-rstring istring 0 675
+* reference string stand-in for the bias output, 54 units of 125 ohm
+rstring istring 0 6750
 * bank loads on the bias lines
 xvbn 0 vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 m=4864
 cx_bank vx 0 64p
@@ -40,10 +40,19 @@ ch_bank h 0 50p
 
 * VREF into 256 plate switches and 28 pF
 vinr inr 0 dc 0.6 ac 1
-xfr inr vref vbias_r vddr 0 miller_follower
+xfr inr vref vbias_r vddr 0 miller_follower_vref
 xsb vref vdda plate 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=256
 * plates of the bank
 cplate plate 0 28p
+
+* string top: the native follower's 2 mA into the 675 ohm string and its 20 pF, with the
+* replica diode's gate held
+vtop_in top_in 0 dc 1.35 ac 1
+xft top_in top vbias_s vddr 0 miller_follower
+vfeed feed 0 1.9
+xnf vddr feed top 0 sky130_fd_pr__nfet_05v0_nvt w=800 l=1 nf=80 ad=232 as=232 pd=1601 ps=1601
+rstring_top top 0 675
+ctop top 0 20p
 
 * VREFC into 25 pF
 vins ins 0 dc 0.575 ac 1
@@ -52,7 +61,9 @@ xfs ins vrefc vbias_s vddr 0 miller_follower
 cq_bank vrefc 0 25p
 
 * integrator running, with its plates
-vint vref_i 0 dc 0.6 ac 1
+vint vref_i 0 dc 0.6
+* The amplifier compares with the reference held at the run edge, so the probe drives that node.
+vint_ref xint.ref 0 dc 0.6 ac 1
 vrun run 0 {vdd}
 xint iin run ramp_f vref_i vddr 0 fine_integrator
 iint iin 0 0
@@ -93,7 +104,10 @@ ac dec 40 1e3 3e9
 let t_c = v(ramp_c) / (v(inc) - v(ramp_c))
 let t_r = v(vref) / (v(inr) - v(vref))
 let t_s = v(vrefc) / (v(ins) - v(vrefc))
-let t_i = v(xint.sum) / (v(vref_i) - v(xint.sum))
+let t_t = v(top) / (v(top_in) - v(top))
+let m_t = db(t_t)
+let p_t = 180 + 180 / pi * cph(t_t)
+let t_i = v(xint.sum) / (v(xint.ref) - v(xint.sum))
 let t_x = v(vx) / (v(xbias.vxd) - v(vx))
 let m_x = db(t_x)
 let p_x = 180 + 180 / pi * cph(t_x)
@@ -111,11 +125,13 @@ let p_v = 180 + 180 / pi * cph(t_v)
 meas ac fu_ramp_c when m_c=0 fall=1
 meas ac fu_vref when m_r=0 fall=1
 meas ac fu_vrefc when m_s=0 fall=1
+meas ac fu_top when m_t=0 fall=1
 meas ac fu_integrator when m_i=0 fall=1
 meas ac fu_cvf when m_v=0 fall=1
 meas ac pm_ramp_c_deg find p_c at=fu_ramp_c
 meas ac pm_vref_deg find p_r at=fu_vref
 meas ac pm_vrefc_deg find p_s at=fu_vrefc
+meas ac pm_top_deg find p_t at=fu_top
 meas ac pm_integrator_deg find p_i at=fu_integrator
 meas ac pm_cvf_deg find p_v at=fu_cvf
 meas ac fu_vx when m_x=0 fall=1
@@ -126,7 +142,7 @@ let m_az = db(t_az)
 let p_az = 180 + 180 / pi * cph(t_az)
 meas ac fu_autozero when m_az=0 fall=1
 meas ac pm_autozero_deg find p_az at=fu_autozero
-let pms = vector(7)
+let pms = vector(8)
 let pms[0] = pm_ramp_c_deg
 let pms[1] = pm_vref_deg
 let pms[2] = pm_vrefc_deg
@@ -134,6 +150,7 @@ let pms[3] = pm_integrator_deg
 let pms[4] = pm_cvf_deg
 let pms[5] = pm_vx_deg
 let pms[6] = pm_autozero_deg
+let pms[7] = pm_top_deg
 let pm_min_deg = vecmin(pms)
 echo "pm_min_deg = $&pm_min_deg"
 .endc

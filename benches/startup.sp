@@ -108,6 +108,16 @@ let cvf_settle_us = cvf_settled * 1e6
 echo "cvf_settle_us = $&cvf_settle_us"
 let cvf_slope_error_first_lsb = slope_error[0]
 echo "cvf_slope_error_first_lsb = $&cvf_slope_error_first_lsb"
+let vbn_settle_us = settle[0] * 1e6
+let vx_settle_us = settle[1] * 1e6
+let vref_settle_us = settle[2] * 1e6
+let vrefc_settle_us = settle[3] * 1e6
+let ramp_c_settle_us = settle[4] * 1e6
+echo "vbn_settle_us = $&vbn_settle_us"
+echo "vx_settle_us = $&vx_settle_us"
+echo "vref_settle_us = $&vref_settle_us"
+echo "vrefc_settle_us = $&vrefc_settle_us"
+echo "ramp_c_settle_us = $&ramp_c_settle_us"
 let settle_us = vecmax(settle) * 1e6
 echo "settle_us = $&settle_us"
 .endc

@@ -56,11 +56,11 @@ rclock clk_src clk 50
 * controls, as the sequencer drives them
 vaz az_src 0 PWL(0 {vdd} 200n {vdd} 200.1n 0)
 raz az_src az 50
-vsample sample_src 0 PWL(0 {vdd} 220n {vdd} 220.1n 0 1010n 0 1010.1n {vdd} 1350n {vdd} 1350.1n 0)
+vsample sample_src 0 PWL(0 {vdd} 220n {vdd} 220.1n 0 1040n 0 1040.1n {vdd} 1380n {vdd} 1380.1n 0)
 rsample sample_src sample 50
-vcoarse coarse_src 0 PWL(0 0 260n 0 260.1n {vdd} 440n {vdd} 440.1n 0 1380n 0 1380.1n {vdd} 1560n {vdd} 1560.1n 0)
+vcoarse coarse_src 0 PWL(0 0 260n 0 260.1n {vdd} 440n {vdd} 440.1n 0 1410n 0 1410.1n {vdd} 1590n {vdd} 1590.1n 0)
 rcoarse coarse_src coarse 50
-vrelease release_src 0 PWL(0 {vdd} 20n {vdd} 20.1n 0 990n 0 990.1n {vdd} 1380n {vdd} 1380.1n 0 2110n 0 2110.1n {vdd})
+vrelease release_src 0 PWL(0 {vdd} 20n {vdd} 20.1n 0 1020n 0 1020.1n {vdd} 1410n {vdd} 1410.1n 0 2170n 0 2170.1n {vdd})
 rrelease release_src release 50
 
 * staircase: the tap while sampling, level 0 elsewhere, one level a cycle in the coarse phase
@@ -85,38 +85,38 @@ vramp_c ramp_c_src 0 PWL(0 {tap}
 + 411n 'l0+14*dvc' 411.1n 'l0+15*dvc'
 + 421n 'l0+15*dvc' 421.1n 'l0+16*dvc'
 + 431n 'l0+16*dvc' 431.1n 'l0+17*dvc'
-+ 990n 'l0+17*dvc' 990.1n {l0}
-+ 1010n {l0} 1010.1n {tap} 1350n {tap} 1350.1n {l0}
-+ 1391n 'l0+0*dvc' 1391.1n 'l0+1*dvc'
-+ 1401n 'l0+1*dvc' 1401.1n 'l0+2*dvc'
-+ 1411n 'l0+2*dvc' 1411.1n 'l0+3*dvc'
-+ 1421n 'l0+3*dvc' 1421.1n 'l0+4*dvc'
-+ 1431n 'l0+4*dvc' 1431.1n 'l0+5*dvc'
-+ 1441n 'l0+5*dvc' 1441.1n 'l0+6*dvc'
-+ 1451n 'l0+6*dvc' 1451.1n 'l0+7*dvc'
-+ 1461n 'l0+7*dvc' 1461.1n 'l0+8*dvc'
-+ 1471n 'l0+8*dvc' 1471.1n 'l0+9*dvc'
-+ 1481n 'l0+9*dvc' 1481.1n 'l0+10*dvc'
-+ 1491n 'l0+10*dvc' 1491.1n 'l0+11*dvc'
-+ 1501n 'l0+11*dvc' 1501.1n 'l0+12*dvc'
-+ 1511n 'l0+12*dvc' 1511.1n 'l0+13*dvc'
-+ 1521n 'l0+13*dvc' 1521.1n 'l0+14*dvc'
-+ 1531n 'l0+14*dvc' 1531.1n 'l0+15*dvc'
-+ 1541n 'l0+15*dvc' 1541.1n 'l0+16*dvc'
-+ 1551n 'l0+16*dvc' 1551.1n 'l0+17*dvc'
-+ 2110n 'l0+17*dvc' 2110.1n {l0})
++ 1020n 'l0+17*dvc' 1020.1n {l0}
++ 1040n {l0} 1040.1n {tap} 1380n {tap} 1380.1n {l0}
++ 1421n 'l0+0*dvc' 1421.1n 'l0+1*dvc'
++ 1431n 'l0+1*dvc' 1431.1n 'l0+2*dvc'
++ 1441n 'l0+2*dvc' 1441.1n 'l0+3*dvc'
++ 1451n 'l0+3*dvc' 1451.1n 'l0+4*dvc'
++ 1461n 'l0+4*dvc' 1461.1n 'l0+5*dvc'
++ 1471n 'l0+5*dvc' 1471.1n 'l0+6*dvc'
++ 1481n 'l0+6*dvc' 1481.1n 'l0+7*dvc'
++ 1491n 'l0+7*dvc' 1491.1n 'l0+8*dvc'
++ 1501n 'l0+8*dvc' 1501.1n 'l0+9*dvc'
++ 1511n 'l0+9*dvc' 1511.1n 'l0+10*dvc'
++ 1521n 'l0+10*dvc' 1521.1n 'l0+11*dvc'
++ 1531n 'l0+11*dvc' 1531.1n 'l0+12*dvc'
++ 1541n 'l0+12*dvc' 1541.1n 'l0+13*dvc'
++ 1551n 'l0+13*dvc' 1551.1n 'l0+14*dvc'
++ 1561n 'l0+14*dvc' 1561.1n 'l0+15*dvc'
++ 1571n 'l0+15*dvc' 1571.1n 'l0+16*dvc'
++ 1581n 'l0+16*dvc' 1581.1n 'l0+17*dvc'
++ 2170n 'l0+17*dvc' 2170.1n {l0})
 rramp_c ramp_c_src ramp_c 100
 cramp_c ramp_c 0 10p
 
 * fine ramp: dVc/k per 64 cycles from each conversion start, back to VREF at release
-vramp_f ramp_f_src 0 PWL(0 0.6 265n 0.6 995n '0.6-73*fine_step' 1005n 0.6 1385n 0.6 2115n '0.6-73*fine_step' 2125n 0.6)
+vramp_f ramp_f_src 0 PWL(0 0.6 265n 0.6 1025n '0.6-76*fine_step' 1035n 0.6 1415n 0.6 2175n '0.6-76*fine_step' 2185n 0.6)
 rramp_f ramp_f_src ramp_f 10
 
 xcol_low col_low clk az sample coarse release comp_f_low comp_c_low hold_low ramp_c ramp_f vref vrefc vx vbn vdda 0 column
 xcol_high col_high clk az sample coarse release comp_f_high comp_c_high hold_high ramp_c ramp_f vref vrefc vx vbn vdda 0 column
 
 .save v(xcol_low.sum) v(xcol_high.sum) v(hold_low) v(hold_high) v(col_low) v(col_high)
-.tran 1n 2140n
+.tran 1n 2200n
 
 * traces for measure/step.py, which finds the holds and X's trips through a level near each
 * comparator's threshold (VX for F, a quarter step lower for C); the level's distance from the

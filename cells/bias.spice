@@ -27,7 +27,7 @@ xnp p0 iref vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=8 ad=4.64 as=4.64
 xnc vbias_c iref vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=72 l=2 nf=36 ad=20.9 as=20.9 pd=144.6 ps=144.6
 * 45 uA, VREF follower, as strong as RAMP_C's: the bank's Ch carries every step into VREF
 xnr vbias_r iref vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=72 l=2 nf=36 ad=20.9 as=20.9 pd=144.6 ps=144.6
-* 2.5 uA, VREFC follower: VREFC carries no step during conversion
+* 2.5 uA, VREFC follower and the string top's trim loop, which carry no step during conversion
 xns vbias_s iref vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 25 uA, vx buffer
 xnx vbp_x iref vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -40,13 +40,12 @@ xpx vbp_x vbp_x vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 p
 
 * 10 uA master, string and vbn mirrors
 xp0 p0 p0 vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 2 mA string current, cascoded, from a 200 uA diode
-* The string mirror's 12 pF of gate would take over a microsecond to charge from the
-* 10 uA master. The cascode keeps the multiplexer's kicks on the string top off the mirror gate.
+* 200 uA into the reference string and its replica diode, cascoded, from a 200 uA diode
+* A diode of its own keeps the string mirror off the followers' bias at power-up.
 xns2 pstr iref vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=320 l=2 nf=160 ad=92.8 as=92.8 pd=641 ps=641
 xpstr pstr pstr vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 nf=20 ad=58 as=58 pd=400.6 ps=400.6
-xpi si pstr vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=2000 l=2 nf=200 ad=580 as=580 pd=4001 ps=4001
-xpic istring vbpc si vddr sky130_fd_pr__pfet_g5v0d10v5 w=2000 l=0.5 nf=200 ad=580 as=580 pd=4001 ps=4001
+xpi si pstr vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 nf=20 ad=58 as=58 pd=400.6 ps=400.6
+xpic istring vbpc si vddr sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=58 as=58 pd=400.6 ps=400.6
 xnq vbpc iref vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpq vbpc vbpc vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * 100 uA into the vbn diode

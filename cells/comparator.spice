@@ -4,24 +4,19 @@
 
 * control buffers
 xm1 clk_n clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm2 clk_n clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm2 clk_n clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * latch clock delay
-* Four more inverters hold the latch back about 0.3 ns, which the preamps need for a small
-* coarse overdrive just after the staircase settles; the output latch waits that much less.
+* Two minimum inverters hold the latch back about 0.2 ns for the preamps. Four inverters of
+* twice the width drew 5 uA of clock current a comparator.
 xm82 clk_1 clk_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm83 clk_1 clk_n vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm83 clk_1 clk_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm84 clk_2 clk_1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm85 clk_2 clk_1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm86 clk_3 clk_2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm87 clk_3 clk_2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm88 clk_4 clk_3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm89 clk_4 clk_3 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm85 clk_2 clk_1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * estimated wire loads
 c2 clk_1 vssa 2f
 c3 clk_2 vssa 2f
-c4 clk_3 vssa 2f
-xm3 clk_b clk_4 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4 clk_b clk_4 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3 clk_b clk_2 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4 clk_b clk_2 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm5 az_n az vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm6 az_n az vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7 az_b az_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -49,10 +44,11 @@ xm14 drain1 sum tail1 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as
 xm15 drain2 ref tail1 vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=16.58
 xm16 first1 casc drain1 vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm17 first2 casc drain2 vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* LVT diodes hold the outputs near 1.2 V, which keeps the cascodes saturated at 1.62 V,
-* and their W/L of 2.4 keeps the wide-mode gain near 3 and its pole under a nanosecond
-xm18 first1 first1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xm19 first2 first2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* LVT diodes hold the outputs near 1.2 V, which keeps the cascodes saturated at 1.62 V.
+* W/L = 2.4 keeps the wide-mode gain near 3. L = 0.5 gives a quarter of the gate
+* capacitance of L = 1, which brings the wide-mode pole from 0.9 ns to about 0.5 ns.
+xm18 first1 first1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xm19 first2 first2 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
 * narrow-mode gain boost
 * The cross-coupled pair, 1/1.6 of the diodes, takes about 40 % of the load current
@@ -74,18 +70,24 @@ xm21 casc casc tail1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218
 
 * auto-zero amplifier, runs only while az = 1
 * It turns the first stage's differential output into a current onto R, so the loop
-* balances the first stage itself. 1 uA from one unit of vbn.
+* balances the first stage itself. 1 uA from one unit of vbn, with small inputs that
+* load the first stage little.
 xm67 tail_az vbn vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm68 tail_az_on az_b tail_az vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm69 az_out first1 tail_az_on vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm70 az_mirror first2 tail_az_on vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm69 az_out first1 tail_az_on vssa sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm70 az_mirror first2 tail_az_on vssa sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm71 az_mirror az_mirror vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm72 az_out az_mirror vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm22 az_out az_b ref vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * second stage, compares the first stage's two outputs
-* 4 uA tail, 4 units of vbn, for a coarse decision within a nanosecond of the first stage
-xm23 tail2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 4 uA tail while wide, for a coarse decision within a nanosecond of the first stage, and
+* 2 uA while narrow. hold_control keeps the comparators narrow outside auto-zero and the
+* coarse cycles. Below 2 uA the band-limit capacitor slews for several counts, and F
+* tripped falsely right after the hold.
+xm23 tail2 vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm74 tail_wide vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm75 tail2 narrow_n tail_wide vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm24 stage1 first2 tail2 vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm25 stage2 first1 tail2 vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm26 stage1 stage1 vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -105,7 +107,7 @@ xm30 stage2 narrow_b band2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xm31 stage2 narrow_n band2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm32 band1 narrow_n band2 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm33 band1 narrow_b band2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* 7 um sides, twice the old area: the 4 uA second stage has half the output resistance
+* 7 um sides set the fine-phase bandwidth, and with it the noise and the fine delay
 xc3 band1 band2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * clocked latch, evaluates while clk = 1

@@ -56,51 +56,70 @@ xcn node vssr sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xpb vbp vbp vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrb vbp vssr vssr sky130_fd_pr__res_high_po_0p35 l=80
 
-* va filter, about 90 ns
+* va filter, about 27 ns
 * The OTA pair's gate charge follows the 100 MHz ripple on node; the filter keeps it off the string.
-xrv va vaf vssr sky130_fd_pr__res_high_po_0p35 l=40
+* The pair is a sixteenth of the first cut's gate area, so a short filter does, and va settles at
+* power-up within 0.2 us of the string instead of 0.6 us.
+xrv va vaf vssr sky130_fd_pr__res_high_po_0p35 l=12
 xcv vaf vssr sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
-* symmetric OTA, 4 uA tail, node on the sourcing side
-* Long devices and cascoded output and mirror branches: the OTA output moves by about 0.43 V
-* between the ranges' Va, and the plain L = 2 OTA turned that into 3 to 7 mV of offset,
-* which does not scale with Va. All mirror drains now sit near one Vgs.
-xm1 da node tail vddr sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm2 db vaf tail vddr sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm3 da da vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm4 db db vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm5 c5 da vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm5c dc vcn c5 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm6 dc dc vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm7 gp dc vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm7c gate vcp gp vddr sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xm8 gn db vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm8c gate vcn gn vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm9 tail vbp vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* symmetric OTA, 7.6 uA tail, node on the sourcing side
+* Cascoded output and mirror branches: the OTA output moves by about 0.4 V between the ranges'
+* Va, and the plain L = 2 OTA turned that into 3 to 7 mV of offset, which does not scale with Va.
+* All mirror drains sit near one Vgs. L = 4 keeps the range B offset at the L = 8 figure (0.5 mV)
+* with a quarter of the gate area, so the mirror poles sit well above the loop's 1.4 MHz.
+xm1 da node tail vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2 db vaf tail vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm3 da da vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4 db db vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5 c5 da vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5c dc vcn c5 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6 dc dc vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7 gp dc vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7c gate vcp gp vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm8 gn db vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm8c gate vcn gn vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm9 tail vbp vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* cascode bias, two-diode stacks at the OTA's own current density, about 1.9 uA
-xmb1 vcn vbp vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb2 vcn vcn nb vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmb3 nb nb vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmb4 vcp nb vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmb5 vcp vcp pb vddr sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmb6 pb pb vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* cascode bias, two-diode stacks at the OTA's own current density, about 3.8 uA
+xmb1 vcn vbp vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb2 vcn vcn nb vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb3 nb nb vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb4 vcp nb vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb5 vcp vcp pb vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmb6 pb pb vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * dominant pole of the loop
-* 2.5 pF, half the first cut, for a faster start; a quarter left 48 degrees of margin
-xcc gate vssr sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* 1.8 pF for 1.4 MHz and 69 degrees on range A, 62 on range B; node's own pole, 5 pF against
+* the follower's 1/gm, is the next one. 1.15 pF gave 60 and 53 degrees.
+xcc gate vssr sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * start-up clamp
-* From power-up, or from an operating point with the clock still, the OTA's 4 uA took
-* about 0.5 us to slew gate up to its working level. xk holds gate no lower than a replica
-* of xmf at 0.2 uA on va; at the working 6 uA gate sits about 0.1 V higher and xk is off.
+* At power-up the OTA alone takes about 0.5 us to slew gate up to its working level. xk holds
+* gate no lower than a replica of xmf at 0.2 uA on va; at the working current (3 uA on range B)
+* gate sits higher and xk is off. A stronger clamp stays on and moves node by up to 40 mV.
 xkp pre2 vbp vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkr2 pre2 pre2 pre vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkr1 pre pre va vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xkr1 pre pre va vssr sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xk vddr pre2 gate vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* clock detector and preset load
+* With the clock still (an operating point, or before the clock starts) the switched capacitor
+* draws nothing, so node floated 0.3 V high and gate sat 0.4 V low, and the first conversions
+* ran up to 60 % fast. alive is recharged by every p1 and leaks away (about 0.2 uA) when the
+* clock stops; while it is low, rbl (about 95 kohm) loads node like Cs at 100 MHz, so the loop
+* rests at its working point and the clock's first edge finds it within a few percent.
+xal alive p1a vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xaleak alive nb vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcal alive vssr sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xsp still alive vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn still alive vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbl node still bleed vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrbl bleed vssr vssr sky130_fd_pr__res_high_po_0p35 l=94
+
 * follower that forces va on node, and the output mirror
-xmf drain gate node vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* W = 32 for the follower's gm, which sets node's pole
+xmf drain gate node vssr sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmd drain drain vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmo iout drain vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends cvf_reference

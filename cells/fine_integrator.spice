@@ -19,9 +19,9 @@ xm8 qb b vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 .subckt fine_integrator iin run out vref vddr vssr
 * Hold ratio k = Ch / (total capacitance at H). Cint = 64 * 12 * k * Cs, with Va = 12 dVc.
 .param k = 0.55
-* Cint correction for the switched capacitor's parasitics, from the fine-ramp bench at tt
-* with the cascoded C.V.f OTA (89.93 mV at trim 1.068)
-.param trim = 1.0565
+* Cint correction for the switched capacitor's parasitics, for a span of dVc / 0.558
+* (89.61 mV) at tt with the held reference
+.param trim = 1.068
 .param side = {sqrt(64*12*k*trim*49/4)}
 
 xs run run_q run_n vddr vssr fine_integrator_shift
@@ -30,9 +30,9 @@ xs run run_q run_n vddr vssr fine_integrator_shift
 xpb vbp vbp vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrb vbp vssr vssr sky130_fd_pr__res_high_po_0p35 l=80
 
-* amplifier, vref on the output side of the mirror
+* amplifier, the held reference on the output side of the mirror
 xm1 d1 sum tail vddr sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.6 ps=200.6
-xm2 o1 vref tail vddr sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.6 ps=200.6
+xm2 o1 ref tail vddr sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5 ad=29 as=29 pd=200.6 ps=200.6
 xm3 d1 d1 vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm4 o1 d1 vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 190 uA tail
@@ -43,6 +43,15 @@ xm6 out o1 vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=440 l=0.5 nf=20 ad=127.6 as=
 xm7 out vbp vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=500 l=1 nf=50 ad=145 as=145 pd=1001 ps=1001
 xcc o1 z sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrz z out vssr sky130_fd_pr__res_high_po w=2 l=3
+
+* reference held for the ramp
+* VREF carries the staircase's kicks (1 to 2 mV) and their slow tail during a conversion, and
+* the ramp followed them. The amplifier takes VREF as sampled at the run edge instead, and the
+* half-size dummy takes back most of the switch's channel charge. Note that a loop-gain probe
+* must drive ref, since vref no longer reaches the amplifier while run is high.
+xtr vref run_n ref vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtd ref run_q ref vssr sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xch ref vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * integrating capacitor, four units
 xci1 sum out sky130_fd_pr__cap_mim_m3_1 w={side} l={side}

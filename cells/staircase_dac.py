@@ -7,6 +7,11 @@ from pathlib import Path
 # The taps supply the charge of the buses and the follower input at every step, and a
 # 50 ohm string at 500 uA sagged by 1 to 2 mV over a conversion.
 W_UNIT, L_UNIT = 80, 1.815
+# The reference string is ten times the resistance at 200 uA, so its taps sit at the
+# same fractions of the top.
+W_REFERENCE = 8
+# top follower and its replica diode, 2 mA and 200 uA at the same current density
+W_FOLLOWER, W_DIODE = 800, 80
 # Half and quarter units are wider pieces; their lengths match the unit's head and body
 # resistance at nominal, so the split units add no level error.
 L_HALF, L_QUARTER = 1.811, 1.809
@@ -14,22 +19,26 @@ L_HALF, L_QUARTER = 1.811, 1.809
 L_DELAY, W_DELAY = 1.5, 4
 # bus code delay, about 2.5 ns, so the idle bus moves only once the select is done
 L_LATE, W_LATE = 10, 7
-# Wider switches charge the follower input faster, but their channel charge comes from
-# the string at every step and sags its top: 8 and 4 um are the compromise.
+# Three times wider switches settled no faster, because their own diffusion loads the
+# buses, and they kicked RAMP_C by up to 1 mV against a step: 8 and 4 um are kept.
 W_SELECT = 8
 W_TAPSW = 4
-# tap capacitors, 2 pF
-W_TAP = 32
 def mos(name, d, g, s, b, typ, w, l, nf=1):
     a = 0.29 * w; p = 2 * (w + 0.29)
-    t = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5"}[typ]
+    t = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5", "native": "sky130_fd_pr__nfet_05v0_nvt"}[typ]
     nfs = f" nf={nf}" if nf > 1 else ""
     return f"x{name} {d} {g} {s} {b} {t} w={w:g} l={l:g}{nfs} ad={a:.4g} as={a:.4g} pd={p:.4g} ps={p:.4g}"
 
+def inverter(first, y, a):
+    for name, typ, rail, width in ((first, "n", "vssr", 1), (first + 1, "p", "vddr", 2)):
+        w(mos(f"m{name}", y, a, rail, rail, typ, width, 0.5))
+
+def pass_gate(name, y, gate, tap):
+    w(mos(name, y, gate, tap, "vssr", "n", 4, 0.5))
+
 out = []
-nodes = {0: "vssr", 54: "top"}
-def node(i):
-    return nodes.get(i, f"u{i}")
+def node(i, prefix="u", top="top"):
+    return {0: "vssr", 54: top}.get(i, f"{prefix}{i}")
 w = out.append
 w("* Staircase DAC: res_high_po string and tap multiplexer (written by cells/staircase_dac.py)")
 w("")
@@ -42,24 +51,19 @@ w(mos("m2", "b", "vb", "in", "vssr", "n", 4, 0.5))
 w("* pull-ups of 1/0.5 for a fast rising edge, still well below the 4 um pull-downs")
 w(mos("m3", "a", "b", "vddr", "vddr", "p", 1, 0.5))
 w(mos("m4", "b", "a", "vddr", "vddr", "p", 1, 0.5))
-w(mos("m5", "q", "a", "vssr", "vssr", "n", 1, 0.5))
-w(mos("m6", "q", "a", "vddr", "vddr", "p", 2, 0.5))
-w(mos("m7", "qb", "b", "vssr", "vssr", "n", 1, 0.5))
-w(mos("m8", "qb", "b", "vddr", "vddr", "p", 2, 0.5))
+inverter(5, "q", "a")
+inverter(7, "qb", "b")
 w(".ends staircase_dac_shift")
 w("")
 w(".subckt staircase_dac_delay in q qb vddr vssr length=1 side=1")
 w("* Both outputs come from the one RC node, so the delay is the same for either edge. The")
 w("* cross-coupled NOR pair lets an output rise only once the other has fallen, so two tap")
 w("* switches of a row never short the string.")
-w(mos("m1", "x", "in", "vssr", "vssr", "n", 1, 0.5))
-w(mos("m2", "x", "in", "vddr", "vddr", "p", 2, 0.5))
+inverter(1, "x", "in")
 w("xr1 x xd vssr sky130_fd_pr__res_high_po_0p35 l={length}")
 w("xc1 xd vssr sky130_fd_pr__cap_mim_m3_1 w={side} l={side}")
-w(mos("m3", "y", "xd", "vssr", "vssr", "n", 1, 0.5))
-w(mos("m4", "y", "xd", "vddr", "vddr", "p", 2, 0.5))
-w(mos("m5", "yb", "y", "vssr", "vssr", "n", 1, 0.5))
-w(mos("m6", "yb", "y", "vddr", "vddr", "p", 2, 0.5))
+inverter(3, "y", "xd")
+inverter(5, "yb", "y")
 for pin, a, b in (("q", "yb", "qb"), ("qb", "y", "q")):
     w(mos(f"m{pin}1", f"{pin}_m", a, "vddr", "vddr", "p", 12, 0.5))
     w(mos(f"m{pin}2", pin, b, f"{pin}_m", "vddr", "p", 12, 0.5))
@@ -67,23 +71,22 @@ for pin, a, b in (("q", "yb", "qb"), ("qb", "y", "q")):
     w(mos(f"m{pin}4", pin, b, "vssr", "vssr", "n", 3, 0.5))
 w(".ends staircase_dac_delay")
 w("")
-w(".subckt staircase_dac_nor2 a b y vddr vssr")
-w(mos("m1", "m", "a", "vddr", "vddr", "p", 4, 0.5))
-w(mos("m2", "y", "b", "m", "vddr", "p", 4, 0.5))
-w(mos("m3", "y", "a", "vssr", "vssr", "n", 1, 0.5))
-w(mos("m4", "y", "b", "vssr", "vssr", "n", 1, 0.5))
-w(".ends staircase_dac_nor2")
+def nor(inputs, width):
+    name = f"staircase_dac_nor{len(inputs)}"
+    w(f".subckt {name} {' '.join(inputs)} y vddr vssr")
+    stack = ["m"] if len(inputs) == 2 else [f"m{i}" for i in range(1, len(inputs))]
+    stack = ["vddr"] + stack + ["y"]
+    for i, g in enumerate(inputs):
+        w(mos(f"m{i + 1}", stack[i + 1], g, stack[i], "vddr", "p", width, 0.5))
+    for i, g in enumerate(inputs):
+        w(mos(f"m{len(inputs) + i + 1}", "y", g, "vssr", "vssr", "n", 1, 0.5))
+    w(f".ends {name}")
+
+nor("ab", 4)
 w("")
-w(".subckt staircase_dac_nor4 a b c d y vddr vssr")
-w(mos("m1", "m1", "a", "vddr", "vddr", "p", 6, 0.5))
-w(mos("m2", "m2", "b", "m1", "vddr", "p", 6, 0.5))
-w(mos("m3", "m3", "c", "m2", "vddr", "p", 6, 0.5))
-w(mos("m4", "y", "d", "m3", "vddr", "p", 6, 0.5))
-for i, g in enumerate("abcd"):
-    w(mos(f"m{5+i}", "y", g, "vssr", "vssr", "n", 1, 0.5))
-w(".ends staircase_dac_nor4")
+nor("abcd", 6)
 w("")
-w(".subckt staircase_dac level0 even1 even2 even3 even4 odd1 odd2 odd3 odd4 range az out vref vrefc va top vddr vssr")
+w(".subckt staircase_dac level0 even1 even2 even3 even4 odd1 odd2 odd3 odd4 range az out vref vrefc va feed rtop top vddr vssr")
 w("")
 w("* shifter gate bias, about 1.8 V")
 w(mos("mb1", "vb", "vssr", "vddr", "vddr", "p", 0.42, 20))
@@ -153,53 +156,58 @@ for p in "eo":
     w(mos(f"ms{p}2", "out", f"sel_{p}_n", f"bus_{p}", "vddr", "p", W_SELECT, 0.5, 2))
 w("")
 w("* estimated wire loads")
-w("cw1 out vssr 20f")
-w("cw2 bus_e vssr 20f")
-w("cw3 bus_o vssr 20f")
+for i, wire in enumerate(("out", "bus_e", "bus_o"), 1):
+    w(f"cw{i} {wire} vssr 20f")
 w("")
 w("* VREFC: the VREF tap during auto-zero, half a coarse step below it otherwise")
 w("xq0 az rb vc_a vddr vssr staircase_dac_nor2")
 w("xq1 az rb_n vc_b vddr vssr staircase_dac_nor2")
-w(mos("mq0", "vrefc", "az", "u24", "vssr", "n", 4, 0.5))
-w(mos("mq1", "vrefc", "vc_a", "u23", "vssr", "n", 4, 0.5))
-w(mos("mq2", "vrefc", "vc_b", "u23h", "vssr", "n", 4, 0.5))
+for i, (gate, tap) in enumerate((("az", "r24"), ("vc_a", "r23"), ("vc_b", "r23h"))):
+    pass_gate(f"mq{i}", "vrefc", gate, tap)
 w("")
 w("* C.V.f voltage, twelve coarse steps")
-w(mos("mv0", "va", "rb_n", "u24", "vssr", "n", 4, 0.5))
-w(mos("mv1", "va", "rb", "u12", "vssr", "n", 4, 0.5))
+pass_gate("mv0", "va", "rb_n", "u24")
+pass_gate("mv1", "va", "rb", "u12")
 w("")
-w("* VREF tap filter, 110 ns")
-w("* The multiplexer kicks every tap at each level change, and VREF must stay quiet.")
-w("xrf u24 vref vssr sky130_fd_pr__res_high_po_0p35 l=9")
+w("* VREF tap filter, 110 ns, against the reference string's thermal noise")
+w("xrf r24 vref vssr sky130_fd_pr__res_high_po_0p35 l=9")
 w("xcf vref vssr sky130_fd_pr__cap_mim_m3_1 w=71 l=71")
 w("")
-w("* tap decoupling")
-w("* The buses and the follower input draw charge from their taps at every step. Without")
-w("* these 2 pF a tap in use moved by several mV; with them it moves by about 1 mV at most.")
-for i in range(20, 54):
-    w(f"xcd{i} {node(i)} vssr sky130_fd_pr__cap_mim_m3_1 w={W_TAP:g} l={W_TAP:g}")
-for t in ("u20t", "u21h"):
-    w(f"xcd{t} {t} vssr sky130_fd_pr__cap_mim_m3_1 w={W_TAP:g} l={W_TAP:g}")
-w("")
-w("* top decoupling, so the taps see about half the string at high frequency")
+w("* top follower")
+w("* A current-fed top sagged by 0.3 to 2.2 mV over a conversion, because the buses and the")
+w("* follower input store the charge that every step takes from the taps. The native follower")
+w("* holds the top at about 50 ohm, and without tap capacitors nothing on the string keeps a")
+w("* disturbance beyond a nanosecond. The replica diode carries the reference string's current,")
+w("* so the top follows the reference top and the full scale still follows res_high_po.")
+w(mos("nd", "feed", "feed", "rtop", "vssr", "native", W_DIODE, 1, W_DIODE // 10))
+w(mos("nf", "vddr", "feed", "top", "vssr", "native", W_FOLLOWER, 1, W_FOLLOWER // 10))
+w("* The pass device's gate capacitance carries every kick on the top into the replica,")
+w("* whose own string takes tens of ns to recover, so its gate is held by a capacitor.")
+w("xcg feed vssr sky130_fd_pr__cap_mim_m3_1 w=100 l=100")
+w("* top decoupling, for the edges faster than the follower")
 w("xct top vssr sky130_fd_pr__cap_mim_m3_1 w=100 l=100")
 w("")
+
+def string(prefix, top, width, quarters=(), halves=()):
+    for i in range(54):
+        a, b = node(i, prefix, top), node(i + 1, prefix, top)
+        if i in quarters:
+            q = [a, f"{prefix}{i}q", f"{prefix}{i}h", f"{prefix}{i}t", b]
+            for k in range(4):
+                w(f"xr{prefix}{i}{'abcd'[k]} {q[k]} {q[k+1]} vssr sky130_fd_pr__res_high_po w={4*width} l={L_QUARTER}")
+        elif i in halves:
+            for k, (c, d) in enumerate(((a, f"{prefix}{i}h"), (f"{prefix}{i}h", b))):
+                w(f"xr{prefix}{i}{'ab'[k]} {c} {d} vssr sky130_fd_pr__res_high_po w={2*width} l={L_HALF}")
+        else:
+            w(f"xr{prefix}{i} {a} {b} vssr sky130_fd_pr__res_high_po w={width} l={L_UNIT}")
+
 w("* string, 12.5 ohm units at 2 mA")
 w("* Auto-zero taps: three quarters of unit 20 for range B, half of unit 21 for range A.")
-w("* VREFC of range B: half of unit 23.")
-def unit(name, a, b):
-    w(f"xru{name} {a} {b} vssr sky130_fd_pr__res_high_po w={W_UNIT} l={L_UNIT}")
-for i in range(54):
-    if i == 20:
-        q = ["u20", "u20q", "u20h", "u20t", "u21"]
-        for k in range(4):
-            w(f"xru20{'abcd'[k]} {q[k]} {q[k+1]} vssr sky130_fd_pr__res_high_po w={4*W_UNIT} l={L_QUARTER}")
-        continue
-    if i in (21, 23):
-        for k, (a, b) in enumerate(((node(i), f"u{i}h"), (f"u{i}h", node(i + 1)))):
-            w(f"xru{i}{'ab'[k]} {a} {b} vssr sky130_fd_pr__res_high_po w={2*W_UNIT} l={L_HALF}")
-        continue
-    unit(i, node(i), node(i + 1))
+string("u", "top", W_UNIT, quarters=(20,), halves=(21,))
+w("")
+w("* reference string for VREF and VREFC, 125 ohm units at 200 uA")
+w("* Nothing switches on it during a conversion. VREFC of range B: half of unit 23.")
+string("r", "rtop", W_REFERENCE, halves=(23,))
 w(".ends staircase_dac")
 text = "\n".join(out) + "\n"
 if __name__ == "__main__":

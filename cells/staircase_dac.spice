@@ -55,7 +55,7 @@ xm7 y c vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 xm8 y d vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends staircase_dac_nor4
 
-.subckt staircase_dac level0 even1 even2 even3 even4 odd1 odd2 odd3 odd4 range az out vref vrefc va top vddr vssr
+.subckt staircase_dac level0 even1 even2 even3 even4 odd1 odd2 odd3 odd4 range az out vref vrefc va feed rtop top vddr vssr
 
 * shifter gate bias, about 1.8 V
 xmb1 vb vssr vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -271,65 +271,34 @@ cw3 bus_o vssr 20f
 * VREFC: the VREF tap during auto-zero, half a coarse step below it otherwise
 xq0 az rb vc_a vddr vssr staircase_dac_nor2
 xq1 az rb_n vc_b vddr vssr staircase_dac_nor2
-xmq0 vrefc az u24 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmq1 vrefc vc_a u23 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmq2 vrefc vc_b u23h vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmq0 vrefc az r24 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmq1 vrefc vc_a r23 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmq2 vrefc vc_b r23h vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * C.V.f voltage, twelve coarse steps
 xmv0 va rb_n u24 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmv1 va rb u12 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* VREF tap filter, 110 ns
-* The multiplexer kicks every tap at each level change, and VREF must stay quiet.
-xrf u24 vref vssr sky130_fd_pr__res_high_po_0p35 l=9
+* VREF tap filter, 110 ns, against the reference string's thermal noise
+xrf r24 vref vssr sky130_fd_pr__res_high_po_0p35 l=9
 xcf vref vssr sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 
-* tap decoupling
-* The buses and the follower input draw charge from their taps at every step. Without
-* these 2 pF a tap in use moved by several mV; with them it moves by about 1 mV at most.
-xcd20 u20 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd21 u21 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd22 u22 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd23 u23 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd24 u24 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd25 u25 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd26 u26 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd27 u27 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd28 u28 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd29 u29 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd30 u30 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd31 u31 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd32 u32 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd33 u33 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd34 u34 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd35 u35 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd36 u36 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd37 u37 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd38 u38 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd39 u39 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd40 u40 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd41 u41 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd42 u42 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd43 u43 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd44 u44 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd45 u45 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd46 u46 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd47 u47 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd48 u48 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd49 u49 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd50 u50 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd51 u51 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd52 u52 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcd53 u53 vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcdu20t u20t vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-xcdu21h u21h vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-
-* top decoupling, so the taps see about half the string at high frequency
+* top follower
+* A current-fed top sagged by 0.3 to 2.2 mV over a conversion, because the buses and the
+* follower input store the charge that every step takes from the taps. The native follower
+* holds the top at about 50 ohm, and without tap capacitors nothing on the string keeps a
+* disturbance beyond a nanosecond. The replica diode carries the reference string's current,
+* so the top follows the reference top and the full scale still follows res_high_po.
+xnd feed feed rtop vssr sky130_fd_pr__nfet_05v0_nvt w=80 l=1 nf=8 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xnf vddr feed top vssr sky130_fd_pr__nfet_05v0_nvt w=800 l=1 nf=80 ad=232 as=232 pd=1601 ps=1601
+* The pass device's gate capacitance carries every kick on the top into the replica,
+* whose own string takes tens of ns to recover, so its gate is held by a capacitor.
+xcg feed vssr sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* top decoupling, for the edges faster than the follower
 xct top vssr sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * string, 12.5 ohm units at 2 mA
 * Auto-zero taps: three quarters of unit 20 for range B, half of unit 21 for range A.
-* VREFC of range B: half of unit 23.
 xru0 vssr u1 vssr sky130_fd_pr__res_high_po w=80 l=1.815
 xru1 u1 u2 vssr sky130_fd_pr__res_high_po w=80 l=1.815
 xru2 u2 u3 vssr sky130_fd_pr__res_high_po w=80 l=1.815
@@ -357,8 +326,7 @@ xru20d u20t u21 vssr sky130_fd_pr__res_high_po w=320 l=1.809
 xru21a u21 u21h vssr sky130_fd_pr__res_high_po w=160 l=1.811
 xru21b u21h u22 vssr sky130_fd_pr__res_high_po w=160 l=1.811
 xru22 u22 u23 vssr sky130_fd_pr__res_high_po w=80 l=1.815
-xru23a u23 u23h vssr sky130_fd_pr__res_high_po w=160 l=1.811
-xru23b u23h u24 vssr sky130_fd_pr__res_high_po w=160 l=1.811
+xru23 u23 u24 vssr sky130_fd_pr__res_high_po w=80 l=1.815
 xru24 u24 u25 vssr sky130_fd_pr__res_high_po w=80 l=1.815
 xru25 u25 u26 vssr sky130_fd_pr__res_high_po w=80 l=1.815
 xru26 u26 u27 vssr sky130_fd_pr__res_high_po w=80 l=1.815
@@ -389,4 +357,62 @@ xru50 u50 u51 vssr sky130_fd_pr__res_high_po w=80 l=1.815
 xru51 u51 u52 vssr sky130_fd_pr__res_high_po w=80 l=1.815
 xru52 u52 u53 vssr sky130_fd_pr__res_high_po w=80 l=1.815
 xru53 u53 top vssr sky130_fd_pr__res_high_po w=80 l=1.815
+
+* reference string for VREF and VREFC, 125 ohm units at 200 uA
+* Nothing switches on it during a conversion. VREFC of range B: half of unit 23.
+xrr0 vssr r1 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr1 r1 r2 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr2 r2 r3 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr3 r3 r4 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr4 r4 r5 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr5 r5 r6 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr6 r6 r7 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr7 r7 r8 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr8 r8 r9 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr9 r9 r10 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr10 r10 r11 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr11 r11 r12 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr12 r12 r13 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr13 r13 r14 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr14 r14 r15 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr15 r15 r16 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr16 r16 r17 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr17 r17 r18 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr18 r18 r19 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr19 r19 r20 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr20 r20 r21 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr21 r21 r22 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr22 r22 r23 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr23a r23 r23h vssr sky130_fd_pr__res_high_po w=16 l=1.811
+xrr23b r23h r24 vssr sky130_fd_pr__res_high_po w=16 l=1.811
+xrr24 r24 r25 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr25 r25 r26 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr26 r26 r27 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr27 r27 r28 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr28 r28 r29 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr29 r29 r30 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr30 r30 r31 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr31 r31 r32 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr32 r32 r33 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr33 r33 r34 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr34 r34 r35 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr35 r35 r36 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr36 r36 r37 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr37 r37 r38 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr38 r38 r39 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr39 r39 r40 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr40 r40 r41 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr41 r41 r42 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr42 r42 r43 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr43 r43 r44 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr44 r44 r45 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr45 r45 r46 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr46 r46 r47 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr47 r47 r48 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr48 r48 r49 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr49 r49 r50 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr50 r50 r51 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr51 r51 r52 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr52 r52 r53 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr53 r53 rtop vssr sky130_fd_pr__res_high_po w=8 l=1.815
 .ends staircase_dac

@@ -133,3 +133,66 @@ Cases of the second reading
        and their root sum of squares.
      - ``convert8`` ripple rows
      - Still open and listed (``case_r5_ripple_phase``): each frequency runs at one starting phase, because a second phase adds a channel row per frequency and corner.
+
+Findings of the second review
+-----------------------------
+
+The second review read the changed plan after the first schematic had been simulated. Its findings
+are about timing, the shared lines' budgets and CPU.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 18 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test
+     - Result
+   * - 8
+     - S_h opens 2 to 4 ns after a deciding edge and the staircase steps 4 ns later, so a slow
+       corner or a late-resolving latch opens S_h while RAMP_C moves, and H keeps a voltage between
+       levels.
+     - serious
+     - S_h off at least 1 ns before RAMP_C starts to move, at every corner and for a late
+       decision.
+     - ``hold_margin`` and ``latch_resolution`` (comparator bench); ``ramp_c_start`` (ramp bench)
+     - @R8@
+   * - 9
+     - An input 1 mV past the threshold at X crosses it only about 4 ns after the step, which leaves
+       the preamp 2 ns before the deciding edge.
+     - serious
+     - The coarse decision is budgeted with RAMP_C's arrival at X, and the preamps may run more
+       current in the coarse cycles.
+     - ``coarse_overdrive`` (comparator bench, X arriving from 12.5 and 50 mV below)
+     - @R9@
+   * - 10
+     - On range B a late decision 1 mV past the threshold trips after a 72-cycle window.
+     - serious
+     - A 76-cycle window with the code ready by cycle 79.
+     - ``convert8`` on range B at every corner; ``conversion_max_us``
+     - @R10@
+   * - 11
+     - The channel benches cost more CPU than the 60 minutes of CI allow.
+     - serious
+     - ``set xtrtol=7`` once the codes agree, a shorter warm-up, every locked row inside
+       ``signoff run``.
+     - CI's wall time and each bench's CPU in the README
+     - @R11@
+   * - 12
+     - VREF's kick moves F's threshold through Cq at the deciding edge, and a bank that follows
+       column 0 is the worst case only when column 0 is the brightest.
+     - moderate
+     - VREF within 0.2 mV at every deciding edge; convert8's bank follows its brightest column.
+     - ``vref_decision_error`` (ramp bench); ``tests/test_generated.py`` for the bank's column
+     - @R12@
+   * - 13
+     - A full-scale fall of the column line barely fits between the transfer and the end of the
+       signal sample.
+     - moderate
+     - None in the ADC. The benches take each input as the column's voltage at the sampling
+       instant, so the bench pixel's settling enters no figure.
+     - convert16 and convert8 print their inputs from the sampled column voltage
+     - In place: ``measure/convert.py`` reads each input from the column's voltage when S_col
+       opens (``reset_rN_cM`` and ``signal_rN_cM`` measures of the channel decks).

@@ -13,9 +13,9 @@ from pathlib import Path
 
 PERIOD = 10e-9
 GUARD = 4
-WINDOW_END = 73
-RESET_START, SIGNAL_START = 260e-9, 1380e-9
-RESET_SAMPLE, SIGNAL_SAMPLE = 215e-9, 1345e-9
+WINDOW_END = 76
+RESET_START, SIGNAL_START = 260e-9, 1410e-9
+RESET_SAMPLE, SIGNAL_SAMPLE = 215e-9, 1375e-9
 SIDES = ("low", "high")
 TRACES = ("x_low", "x_high", "hold_low", "hold_high", "col_low", "col_high")
 

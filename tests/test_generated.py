@@ -36,3 +36,9 @@ def test_bank_follows_the_brightest_converting_column():
     assert bank_column(decks["convert16.sp"]) == 7
     assert bank_column(decks["crosstalk.sp"]) == 0
     assert make_decks.convert8_inputs(1)[make_decks.OVER_RANGE_COLUMN] > make_decks.TOP_BOUNDARY
+
+
+def test_ramp_deck_is_its_generators_output(tmp_path):
+    written = tmp_path / "ramp.sp"
+    subprocess.run([sys.executable, str(ROOT / "benches" / "make_ramp_deck.py"), str(written)], check=True)
+    assert written.read_text() == (ROOT / "benches" / "ramp.sp").read_text()

@@ -24,13 +24,13 @@ def traces(low, high):
     """low and high: (n_reset, fall_reset, n_signal, fall_signal, input in LSB)."""
     times, values = [], {name: [] for name in step.TRACES}
     t = 0.0
-    while t <= 2140e-9:
+    while t <= 2200e-9:
         times.append(t)
         for side, (n_r, f_r, n_s, f_s, vin) in (("low", low), ("high", high)):
             in_signal = t >= step.SIGNAL_START - 20e-9
             start, n, fall = (step.SIGNAL_START, n_s, f_s) if in_signal else (step.RESET_START, n_r, f_r)
             values[f"x_{side}"].append(conversion_x(t, start, n, fall))
-            held = start + (n + 1) * step.PERIOD + 1.3e-9 <= t < start + 73.5 * step.PERIOD
+            held = start + (n + 1) * step.PERIOD + 1.3e-9 <= t < start + (step.WINDOW_END + 0.5) * step.PERIOD
             values[f"hold_{side}"].append(VDD if held else 0.0)
             values[f"col_{side}"].append(1.5 if t < 900e-9 else 1.5 - vin * LSB)
         t += STEP

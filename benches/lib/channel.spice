@@ -88,8 +88,9 @@ cdecouple_r vddr 0 1n
 vclock clk_src 0 PULSE(0 {vdd} 6n 100p 100p 3.9n 10n)
 rclock clk_src clk 50
 iref vdda iref 10u
-* Reset is held for the deck's t_warm, a whole number of clock periods: the C.V.f loop starts
-* from zero current at the operating point and needs about 1.2 us to settle to 1 %.
+* Reset is held for the deck's t_warm, a whole number of clock periods. The operating point has
+* the clock still, where the C.V.f reference's preset load holds it at its working point, so ten
+* periods let the loop take up the clock before the first conversion.
 vreset rst_src 0 PWL(0 0 {t_warm+2n} 0 {t_warm+2.1n} {vdd})
 rreset rst_src rst_a 1k
 vrange range_src 0 {range_b*vdd}

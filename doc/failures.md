@@ -177,6 +177,21 @@ and 205 525 973 5 443 709 899 1023 / 207 525 973 98 332 0 797 980 with xtrtol; m
 comparison on the first channel had moved ten of sixteen codes by 1 to 2 LSB. The option is not
 adopted, so the whole CI run is estimated at 77 to 112 minutes on 8 cores.
 
+**xtrtol=7 makes the fine trips chatter.** To find why the codes moved, row 0 of convert16 was rerun
+to the end of its signal conversion (warm-up cut to 0.3 us, every column's COMP_F, COMP_C and HOLD
+saved, tt) at trtol 1 and with `set xtrtol=7`. At trtol 1 every fine trip is a single clean edge
+(all eight reset conversions trip F at 726.6 ns and C at 1026.6 ns). With xtrtol=7 every column's F
+falls at 666.6 ns, rises again at 708.1 ns and falls at 746.6 ns, C toggles three times, two
+columns hold one level earlier and column 7 loses its signal hold. The comparators' decisions near
+the threshold depend on the integration error at trtol 7, so the option cannot stand in for trtol 1
+at that reltol. The same stretch was run three more times (CPU for 2.49 us of simulated time, five
+runs sharing the machine): trtol 1 with reltol 3e-3 took 1299 s, xtrtol 7 with reltol 3e-3 780 s,
+xtrtol 3 with reltol 3e-3 847 s, xtrtol 2 with reltol 3e-3 954 s, and xtrtol 7 with reltol 1e-3
+913 s. The last three hold every column at the same level as trtol 1, show no chatter, and move
+single fine trips by one count either way, which is the quantization of a trip that falls close to
+a clock edge. The channel decks therefore use ngspice's analog defaults (xtrtol 7, reltol 1e-3),
+which cost 0.70 of the old setting, once convert16 agrees at both settings (below).
+
 **Range B inputs 1000 times too small.** The deck generator wrote the range B LSB as 0.4m/1024
 instead of 0.4/1024, so every range B input sat near zero. Fixed in benches/make_decks.py.
 
