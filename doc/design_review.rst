@@ -30,7 +30,7 @@ Findings of the plan review
        auto-zero.
      - ``step`` (30 mismatch samples, level 16); ``convert16`` pairs 0.5 LSB either side of levels
        4, 9 and 16
-     - Open. ``step`` runs 30 fixed-seed samples from analog trip times: 3.0 LSB sigma over the 22 samples that converted, against 0.3, and 8 samples lost a trip. The comparators' coarse-phase offset left after auto-zero moves a column's boundary. The convert16 pairs do not show the boundary step yet: at tt many coarse decisions come one level late in the channel (typical_linearity in signoff/pending).
+     - Open. ``step`` runs 30 fixed-seed samples from analog trip times: 1.21 LSB sigma over the 25 samples that converted in the CI run of commit 4d367a9, against 0.3, and 5 samples lost a trip or a hold. The comparators' coarse-phase offset left after auto-zero moves a column's boundary. In convert16 at tt the level-9 pair reads 531 and 530 for 527.5 and 528.5 LSB, a step of about 2 LSB.
    * - 2
      - Staircase steps kick the live column line through Cc and Cx; the kicks build up to 5 to
        13 mV, so coarse decisions at high N come early beyond the C path's cover.
@@ -38,7 +38,7 @@ Findings of the plan review
      - The pixel is sampled onto P (S_col and Cs, bottom-plate sampling) before each conversion.
        Guard G = 4 for both paths.
      - ``convert8`` and ``convert16`` inputs 3, 6 and 10 mV above levels 9 and 16
-     - Inputs are in place (convert8 and convert16). convert8 runs as ``make convert8`` and was not completed in this work, so the early-decision cover at ss_cold and ff_hot is not shown yet.
+     - In the CI run of commit 4d367a9 the inputs above levels 9 and 16 convert at tt on both ranges (0.62 and 0.46 LSB). At ss_cold every reset conversion lost its trips and at ff_hot the inputs above level 16 read 1023, so the cover at those corners is not shown.
    * - 3
      - While H tracks, Ch couples RAMP_C to VREF across the bank, so a column's code moves with
        the number of columns still tracking (about 3.5 LSB).
@@ -47,7 +47,7 @@ Findings of the plan review
        tracking. VREFC only feeds the compensating capacitors.
      - ``crosstalk``: convert8's inputs with column 0 and the bank dark, then at full scale; codes
        agree within 0.25 LSB
-     - The crosstalk deck is built (``make crosstalk``, too long for CI) and was not completed in this work. VREF still moves 2 to 3 mV at each staircase step with the bank tracking.
+     - Open. crosstalk runs inside ``signoff run`` and read 4 LSB at tt in the CI run of commit 4d367a9. VREF has its own follower now and is 0.2 mV off at the S_h openings (vref_hold_error).
    * - 4
      - Parasitics at H and X make k smaller than the capacitor ratio, so the fine span falls 3 %
        short (about 2 LSB at every boundary), and the MIM corner moves k.
@@ -62,7 +62,7 @@ Findings of the plan review
      - The preamps run wide in the coarse phase and narrow on HOLD; noise is estimated in the
        fine-phase state.
      - ``noise`` at 85 C; a transient showing that an input 6 mV below a level trips at that level
-     - The comparator narrows on HOLD. ``noise`` gives 457 uV at tt, 476 at ss_cold and 484 at ff_hot (limit 400), so the row is open. At ss_cold an input 3 mV (at X) above a level trips at that level in the column bench.
+     - The comparator narrows on HOLD. ``noise`` gives 475 uV at tt, 607 at ss_cold and 482 at ff_hot (limit 400), so the row is open. At ss_cold an input 3 mV (at X) above a level trips at that level in the column bench.
    * - 6
      - The reset conversion's C trip sat near count 64 with the window closing at 72, so a missed
        reset C code leaves blind-zone signals without their reference.
@@ -70,14 +70,14 @@ Findings of the plan review
      - The auto-zero tap sits three quarters of a coarse step above level 0, so the reset's F
        trip lands near 16 and its C trip near 48.
      - ``convert8`` prints the reset's Y_F and Y_C (``reset_yf_min``, ``reset_yc_max``)
-     - The reset lands with its F trip at count 19 and its C trip at 51 in the column bench at every corner run, and at 26 and 57 in the channel at tt. convert8 prints ``reset_yf_min`` and ``reset_yc_max``, but it is a make target that was not completed here, so range B is not shown yet.
+     - The reset lands with its F trip at count 19 and its C trip at 51 in the column bench at every corner run, and at 26 and 57 in the channel at tt. In the CI run of commit 4d367a9 convert8 read them as 18 and 52 at tt on range A, 22 and 53 on range B, and 9 and 45 at ff_hot; at ss_cold the resets lost their trips.
    * - 7
      - The CPU budget was spent by four benches before the others were counted.
      - minor
      - Ripple rows run inside convert8, step uses two columns, and the whole run is held to
        180 CPU-minutes and 30 minutes on 8 cores.
      - CPU of each bench, listed in the README
-     - One channel row costs about 15 CPU-minutes with KLU, three times the plan. convert8 (about 55 CPU-minutes a range A corner) and crosstalk therefore run as make targets, outside CI. Each bench's CPU is in the README.
+     - convert8 and crosstalk now run inside ``signoff run`` (finding 11). A range A corner of convert8 takes about 55 minutes with the machine shared. Each bench's time is in the README.
 
 Cases of the second reading
 ---------------------------
@@ -107,8 +107,9 @@ Cases of the second reading
      - serious
      - Resample COMP_F on the next rising edge before it drives HOLD, and start RAMP_F one coarse
        step lower; or show that the latch resolves well inside the 5 ns before the staircase moves.
-     - none yet
-     - Still open and listed (``case_r2_late_decision``). In the channel, S_h opens 2.2 to 3.6 ns after the deciding edge, and the next level reaches RAMP_C about 6.5 ns after it, but the latch's resolution time has not been measured.
+     - ``latch_resolution`` and ``hold_margin`` (comparator bench, a 1 uV latch input)
+     - The latch resolves 1 uV in 0.69 ns at tt and S_h is off 2.14 ns before RAMP_C moves. At
+       ss_cold the latch loses slow decisions and the bench gives no figure, so both rows are open.
    * - R3
      - Bright columns move their plates onto RAMP_F while darker columns are taking fine
        decisions, so the darker column's trip can slip by up to two cycles.
@@ -117,7 +118,10 @@ Cases of the second reading
        cycle.
      - ``crosstalk`` run; an input set with another column's trip just after a bright column's
        hold
-     - Still open and listed (``case_r3_plate_crosstalk``). The plates still move at each column's own hold.
+     - Still open and listed (``case_r3_plate_crosstalk``). The plates still move at each column's
+       own hold. The crosstalk deck holds column 4 about 1.6 cycles after the bank's plates switch;
+       in the CI run of commit 4d367a9 it read 63 and 62 with column 0 dark and full, and the row
+       read 4 LSB across the other columns. RAMP_F's own plate error is 0.001 LSB at tt.
    * - R4
      - A pixel beyond full scale never trips F in the coarse phase, so no code exists and a
        cleared register reads black.
@@ -125,7 +129,9 @@ Cases of the second reading
      - If F has not tripped by the last coarse level the logic outputs 1023 with the overrange
        flag.
      - ``tests/test_logic.py`` (over-range cases of the column logic)
-     - Fixed in the logic: over range outputs 1023 with the overrange flag (``tests/test_logic.py``). No transistor run on range B with an over-range input yet.
+     - Fixed in the logic: over range outputs 1023 with the overrange flag (``tests/test_logic.py``).
+       In transistors, convert8 on range B has column 4 at 1100 LSB, and ``range_b_overrange`` read
+       1 (1023 with the flag) at tt, ss_cold and ff_hot in the CI run of commit 4d367a9.
    * - R5
      - The ripple rows try one starting phase per frequency, and the code shift depends on it.
      - moderate
@@ -158,7 +164,11 @@ are about timing, the shared lines' budgets and CPU.
      - S_h off at least 1 ns before RAMP_C starts to move, at every corner and for a late
        decision.
      - ``hold_margin`` and ``latch_resolution`` (comparator bench); ``ramp_c_start`` (ramp bench)
-     - @R8@
+     - The column's own timing was kept: the decision opens S_h. The comparator bench reads
+       hold_margin 2.14 ns and latch_resolve 0.69 ns at tt on range A, and the ramp bench reads
+       ramp_c_start 1.07 ns at tt. At ss_cold the latch (input level about 0.75 V on regular-Vt
+       inputs) resolves 20 mV only in 2.8 ns and loses the decision at the falling edge, so the
+       comparator bench gives no figure there and both rows stay open (signoff/pending).
    * - 9
      - An input 1 mV past the threshold at X crosses it only about 4 ns after the step, which leaves
        the preamp 2 ns before the deciding edge.
@@ -166,27 +176,40 @@ are about timing, the shared lines' budgets and CPU.
      - The coarse decision is budgeted with RAMP_C's arrival at X, and the preamps may run more
        current in the coarse cycles.
      - ``coarse_overdrive`` (comparator bench, X arriving from 12.5 and 50 mV below)
-     - @R9@
+     - The preamp's first-stage pole went from about 0.9 to 0.5 ns. ``coarse_overdrive`` reads
+       0.94 mV on range A and 0.25 mV on range B at tt (met); ss_cold gives no figure (see 8). In
+       the channel at tt every one of convert16's inputs now holds a level and converts.
    * - 10
      - On range B a late decision 1 mV past the threshold trips after a 72-cycle window.
      - serious
      - A 76-cycle window with the code ready by cycle 79.
      - ``convert8`` on range B at every corner; ``conversion_max_us``
-     - @R10@
+     - The sequencer and column logic run the 76-cycle window (``tests/test_logic.py``), and
+       convert16 reads conversion_max_us 0.776 at tt. In the CI run of commit 4d367a9, convert8
+       read 0.776 us at every corner on both ranges and 0.46 LSB on range B at tt. At ss_cold every
+       reset conversion lost its trips (the latch of finding 8) and at ff_hot the top inputs read
+       1023, so range B is shown at tt alone.
    * - 11
      - The channel benches cost more CPU than the 60 minutes of CI allow.
      - serious
      - ``set xtrtol=7`` once the codes agree, a shorter warm-up, every locked row inside
        ``signoff run``.
      - CI's wall time and each bench's CPU in the README
-     - @R11@
+     - The warm-up went from 1.5 us to 100 ns after a preset load was added to the C·V·f
+       reference. ``set xtrtol=7`` is adopted with ngspice's default reltol, after a channel stretch
+       showed that reltol 3e-3 at trtol 7 made the fine trips chatter and convert16's codes were
+       compared at both settings (doc/failures.md). Every locked row runs inside ``signoff run``.
+       The CI run of commit 4d367a9 took 62 minutes on 8 cores, with two other channel runs sharing
+       the machine for its first 40 minutes, so the 60-minute limit is not shown to be met.
    * - 12
      - VREF's kick moves F's threshold through Cq at the deciding edge, and a bank that follows
        column 0 is the worst case only when column 0 is the brightest.
      - moderate
      - VREF within 0.2 mV at every deciding edge; convert8's bank follows its brightest column.
      - ``vref_decision_error`` (ramp bench); ``tests/test_generated.py`` for the bank's column
-     - @R12@
+     - convert8's bank follows its brightest converting column (``tests/test_generated.py``).
+       VREF now has its own follower: ``vref_decision_error`` reads 702 uV at tt against 200, so the
+       row stays open.
    * - 13
      - A full-scale fall of the column line barely fits between the transfer and the end of the
        signal sample.

@@ -66,8 +66,11 @@ def figures(text, kinds, columns, overrange=()):
         result["overrange_ok"] = int(all(signal.code == codes.FULL_SCALE and signal.overrange for signal in signals))
 
     # linearity over the quiet rows together
+    # A column whose reset lost a trip has no CDS code at all, so the fit is left unprinted and
+    # the row fails for want of a figure; fitted codes that are all 0 would otherwise read 0 LSB.
     quiet = by_kind.get("quiet", [])
-    if quiet:
+    lost_reset = any(not (row[col][0].f_valid and row[col][0].c_found) for _, _, row in quiet for col in in_range)
+    if quiet and not lost_reset:
         inputs = [x for row_inputs, _, _ in quiet for x in row_inputs]
         all_codes = [c for _, row_codes, _ in quiet for c in row_codes]
         result["error_max_lsb"] = linearity.error_max_lsb(inputs, all_codes)

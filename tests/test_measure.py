@@ -215,3 +215,14 @@ def test_signal_without_a_trip_reads_zero_with_no_flag():
     flagged = logic_log.Conversion(**{**signal.__dict__, "reset_miss": 1})
     with pytest.raises(codes.CodeError):
         codes.checked_code(reset, flagged)
+
+
+def test_lost_resets_leave_no_linearity(tmp_path):
+    (tmp_path / "run.log").write_text((CASES / "convert8_lost_resets.log").read_text())
+    arguments = ["--rows", "quiet,1mhz,10mhz", "--rows-range-b", "quiet", "--overrange-range-b", "4"]
+    done = run_convert(tmp_path, *arguments, range_b=1)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert "error_max_lsb" not in figures and "order_errors" not in figures
+    assert figures["reset_misses"] == "8"
+    assert figures["overrange_ok"] == "1"

@@ -4,7 +4,7 @@ Larquant is a 10-bit column-parallel ADC channel for a CMOS image sensor on SKY1
 samples its pixel's reset and signal levels, converts each one with a coarse-fine parallel two-step
 single slope, and subtracts the two codes in the logic (digital CDS). A 4-bit coarse staircase and a
 6-bit fine ramp start together, so a conversion takes the fine ramp's 64 counts plus redundancy
-(75 cycles of a 100 MHz clock) instead of 16 + 64. A second comparator, whose reference a
+(a 76-cycle window of a 100 MHz clock, with the code ready by cycle 79) instead of 16 + 64. A second comparator, whose reference a
 compensating capacitor lowers by half a coarse step, covers the inputs that the fine ramp passed
 before the coarse decision. A range pin selects 0.8 V or 0.4 V full scale.
 
@@ -33,29 +33,34 @@ interpolating TDC of that paper is later work.
 ## Results
 
 Every figure below is from the schematic (leaf cells with junction areas and estimated wire
-loads; no layout is drawn yet). "CI" is `signoff run signoff/larquant.toml` on a clean clone, and
-"sim" is `signoff sim signoff/larquant.toml BENCH` at the corners named.
+loads; no layout is drawn yet), simulated with `set xtrtol=7`. "CI" is the CI run of commit 4d367a9
+on a clean clone (`signoff run signoff/larquant.toml`), and "sim" is `signoff sim
+signoff/larquant.toml BENCH` at the corners named, on the same circuit.
 
 | specification row | limit | result | run |
 |---|---|---|---|
-| typical_linearity (convert16.error_max_lsb) | 1 LSB | 794, unmet: one input gives no code, the rest read up to 10 LSB high | convert16 sim, tt |
-| typical_order (convert16.order_errors) | 0 | 11, unmet | convert16 sim, tt |
+| typical_linearity (convert16.error_max_lsb) | 1 LSB | 2.07, unmet (1.57 at trtol 1) | convert16 sim, tt |
+| typical_order (convert16.order_errors) | 0 | 1, unmet: the level-9 pair (0 at trtol 1) | convert16 sim, tt |
 | typical_conversion_time (convert16.conversion_max_us) | 0.8 us | 0.776, met | convert16 sim, tt |
-| column_power (convert16.column_power_uw) | 80 uW | 91.1, unmet | convert16 sim, tt |
-| codes of the sixteen inputs | | row 0: 208 527 975 5 445 712 0 1014; row 1: 209 528 975 100 334 640 800 983 | convert16 sim, tt |
+| column_power (convert16.column_power_uw) | 80 uW | 77.2, met | convert16 sim, tt |
+| codes of the sixteen inputs | | row 0: 209 531 980 7 449 716 907 1019; row 1: 210 530 980 100 336 644 804 987 | convert16 sim, tt |
 | the inputs, in LSB of range A | | row 0: 207.5 527.5 975.5 6 444.4 712 902 1015; row 1: 208.5 528.5 976.5 100.3 333.3 640.7 800.2 983.7 | |
-| ramp_c_hold_error, ramp_c_excursion (ramp) | 78 uV | 957 and 863, unmet | ramp sim, tt |
-| ramp_c_start (ramp) | at least 1 ns | 0.646, unmet | ramp sim, tt |
-| vref_hold_error, vref_decision_error (ramp) | 78, 200 uV | 632 and 1666, unmet | ramp sim, tt |
-| ramp_f_linearity, ramp_f_plate_error (ramp) | 0.1 LSB | 0.584 and 0.145, unmet | ramp sim, tt |
-| ramp power (ramp.ramp_power_mw, reported) | about 80 mW | 101.5 | ramp sim, tt |
-| coarse_overdrive (comparator) | 1 mV | 1.31, unmet | comparator sim, tt, range A |
-| hold_margin, latch_resolution (comparator) | at least 1 ns, at most 2 ns | 2.07 and 0.77, met | comparator sim, tt, range A |
-| corner_linearity, corner_conversion_time, ripple rows, crosstalk | 1.5 LSB, 0.8 us, 1 LSB, 0.25 LSB | not read on this circuit | convert8 and crosstalk, inside CI |
-| coarse_step_sigma (step.step_error_lsb) | 0.3 LSB sigma | 3.0 LSB sigma over 22 of 30 samples, previous comparator, unmet | step CI, tt, 30 samples |
-| input_noise (noise.input_noise_uv) | 400 uV | 457 (tt), 476 (ss_cold), 484 (ff_hot), previous comparator, unmet | noise sim, 85 C |
-| loop_stability (stability.pm_min_deg) | 60 deg | 64.3 (tt), 67.4 (ss_cold), 61.4 (ff_hot), previous followers | stability sim |
-| ramp_startup (startup.settle_us) | 2 us | 1.65 (tt) with the C.V.f slope; other corners not run on this ramp | startup sim |
+| ramp_c_hold_error, ramp_c_excursion (ramp) | 78 uV | 741 and 901, unmet | ramp sim, tt |
+| ramp_c_start (ramp) | at least 1 ns | 1.07, met | ramp sim, tt |
+| vref_hold_error, vref_decision_error (ramp) | 78, 200 uV | 203 and 702, unmet | ramp sim, tt |
+| ramp_f_linearity, ramp_f_plate_error (ramp) | 0.1 LSB | 0.006 and 0.001, met | ramp sim, tt |
+| ramp power (ramp.ramp_power_mw, reported) | about 80 mW | 127.4 | ramp sim, tt |
+| coarse_overdrive (comparator) | 1 mV | 0.94 (range A), 0.25 (range B), met at tt; no figure at ss_cold | comparator sim, tt and ss_cold |
+| hold_margin, latch_resolution (comparator) | at least 1 ns, at most 2 ns | 2.14 and 0.69 at tt, met; no figure at ss_cold | comparator sim, tt and ss_cold |
+| corner_linearity (convert8.error_max_lsb) | 1.5 LSB | 0.62 (range A) and 0.46 (range B) at tt, met; at ss_cold every reset conversion loses its trips; 59.6 and 304 at ff_hot, where the top inputs read 1023 | convert8, CI |
+| corner_conversion_time (convert8.conversion_max_us) | 0.8 us | 0.776 at every corner on both ranges, met | convert8, CI |
+| ripple_1mhz, ripple_10mhz (convert8, range A) | 1 LSB | 1 and 2 at tt, 3 and 2 at ff_hot; 909 at ss_cold | convert8, CI |
+| range_b_overrange (convert8, range B) | 1 | 1 at every corner, met | convert8, CI |
+| crosstalk (crosstalk.crosstalk_lsb) | 0.25 LSB | 4, unmet | crosstalk, CI, tt |
+| coarse_step_sigma (step.step_error_lsb) | 0.3 LSB sigma | 1.21 LSB sigma over the 25 of 30 samples that converted, unmet | step, CI, 30 samples at tt |
+| input_noise (noise.input_noise_uv) | 400 uV | 475 (tt), 607 (ss_cold), 482 (ff_hot), unmet | noise sim, 85 C |
+| loop_stability (stability.pm_min_deg) | 60 deg | 62.4 (tt), 64.9 (ss_cold), 60.6 (ff_hot), met | stability sim |
+| ramp_startup (startup.settle_us) | 2 us | 2.065 (tt), 2.42 (ss_cold), 1.66 (ff_hot), unmet | startup, CI |
 | model rows, logic bench, reset test and flow | | not built | |
 
 Unmet rows and every part not yet built are listed with their reasons in `signoff/pending`, which CI
@@ -72,13 +77,14 @@ every supply has a source resistance. A few choices of the benches need to be kn
 
 | choice | reason |
 |---|---|
-| the logic is held in reset for the first 1.5 us | the C·V·f loop starts from zero current at the operating point and needs about 1.2 us |
+| the logic is held in reset for the first 100 ns | the operating point has the clock still, where the C·V·f reference's preset load holds its loop at the working point; the first conversion is then within 0.05 LSB of a settled fine ramp |
 | the clock is low for 6 ns and high for 4 ns | the staircase needs about 5 ns through the DAC and its follower before the comparators decide |
 | the pixel transfers at count 62 of the reset conversion | the column line can fall 0.8 V (5 uA into 2 pF) and settle before the signal sample ends |
-| `.options klu reltol=3e-3` | 40 % less run time for the 1,900-device channel; a column run at both tolerances gave the same codes |
+| `.options klu` and `set xtrtol=7` (the configuration's [spice] init) | ngspice's analog tolerances; with XSPICE devices ngspice would force trtol to 1, which costs 1.4 times the CPU. At trtol 7 a reltol of 3e-3 made the fine trips chatter (doc/failures.md) |
 
-A row is 213 cycles: auto-zero and sampling (cycles 0 to 22), the reset conversion (26 to 100), the
-signal sample (101 to 134) and the signal conversion (138 to 212).
+A row is 219 cycles: auto-zero and sampling (cycles 0 to 22), the reset conversion (from cycle 26,
+code ready 79 cycles later), the pixel transfer and signal sample (104 to 138) and the signal
+conversion (from cycle 141).
 
 ## Commands
 
@@ -110,21 +116,22 @@ benches against the locked limits of the specification. Its last line is the ver
 
 ## Bench CPU
 
-CPU of one run of each bench, one thread, from the runs named above. Several runs share the
-8 cores in CI, which slows each heavy run by up to about two times.
+Wall time of each run in the CI run of commit 4d367a9 on 8 cores, one thread a run, with `set
+xtrtol=7`. Each channel run shared the machine with seven to nine others, which slows it by up to
+about 1.5 times against a run alone.
 
-| bench | simulated | CPU |
+| bench | simulated | time a run |
 |---|---|---|
-| convert16 | 1.5 us warm-up and two rows of 219 cycles, 5.9 us | 45 CPU-minutes at tt (2712 s; 1690 s with xtrtol, not adopted) |
-| step | 2.14 us, two columns and bench ramps, per sample | 1.8 min alone, about 2.7 min in CI (30 samples), previous circuit |
-| noise | .ac and .noise | about 10 s a corner |
-| stability | .ac | about 3 s a corner |
-| startup | 3 us from power-up | 210 to 226 s a corner (CI), previous circuit |
-| ramp | 3.1 us, one conversion into the 256-column bank, then each level held | 14.5 CPU-minutes at tt (869 s) |
-| comparator | threshold searches and the latch probe, one column | not timed |
-| convert8 | range A 7.9 us, range B 3.6 us | about 55 and 27 min a corner expected from the channel's rate; not timed on this circuit |
-| crosstalk | 5.8 us | about 45 min expected; not timed |
+| convert16 | 100 ns warm-up and two rows of 219 cycles, 4.7 us | 2502 s at tt |
+| convert8 | range A 6.9 us, range B 2.5 us | range A 3185 to 3344 s, range B 1282 to 1404 s, a corner |
+| crosstalk | 4.7 us | 1779 s at tt |
+| step | 2.2 us, two columns and bench ramps, per sample | 122 to 199 s (30 samples at tt) |
+| ramp | 3.1 us, one conversion into the 256-column bank, then each level held | 825 to 855 s a corner |
+| comparator | threshold searches and the latch probe, one column | 314 to 361 s a corner |
+| startup | 3 us from power-up | 341 to 357 s a corner |
+| noise, stability | .noise and .ac | seconds |
 
-The last whole CI run, before convert8 and crosstalk moved inside it, took about 54 minutes of wall
-time on 8 cores. With them inside, the whole run is estimated at 77 to 112 minutes, beyond the 60
-allowed; see cpu_budget in signoff/pending.
+The whole CI run took 62 minutes (signoff run 3725 s), against the 60 allowed. Two convert16 runs of
+another check shared the cores for its first 40 minutes. The range A runs of convert8 set the
+critical path, and crosstalk only starts once convert8 and the step samples free a core (cpu_budget
+in signoff/pending).

@@ -73,6 +73,25 @@ corners.
 dummies on H against the extra charge, Ch is 7.5 um to keep k at 0.558, and the first-stage diodes
 are wider for a faster wide mode.
 
+**Coarse decision needed 1.31 mV.** The first stage's L = 1 diode loads put a 0.9 ns pole ahead of the
+second stage, which was still moving at the deciding edge. Loads of the same W/L at L = 0.5 and
+smaller auto-zero inputs take the decision at 0.94 mV on range A and 0.25 mV on range B at tt.
+
+**Column power 91 uW.** Six wide clock inverters drew 5.5 uA in each comparator, and the 4 uA second
+stage ran at full current in every idle cycle. Two minimum inverters now delay the latch clock, and
+hold_control keeps the preamps narrow at 2 uA outside auto-zero and the coarse cycles. The one-column
+bench reads 73.4 uW at tt. The noise row lost about 12 uV to the 2 uA fine-phase tail.
+
+**A 1 uA fine-phase tail tripped F at the hold.** When the band-limit capacitor connects it pulls the
+second stage's output down, and at 1 uA the stage takes several counts to recover. The fine-phase tail
+stays at 2 uA.
+
+**The latch loses slow decisions at ss_cold (open).** The latch's input level of about 0.75 V leaves
+its regular-Vt input pair barely on, so a 20 mV input takes 2.8 ns and the set pulse ends at the
+falling edge before the output latch flips. The comparator bench stops at ss_cold with no figures.
+Wider second-stage loads and a larger latch brought 1 mV to 1.1 ns there but broke the tt threshold
+searches, and an LVT latch decided erratically in the column, so none of them was kept.
+
 ## Ramp generator
 
 **Staircase settling limited by the string.** The RAMP_C follower alone settles a 50 mV step into
@@ -103,6 +122,51 @@ output stage 7.2 mA, VREF 26 uA of bias, VREFC 2.5 uA, vx buffer 0.5 mA): 58.8 m
 **Start-up held up by filters.** The VREF tap filter (first 200 ns) and later the C·V·f amplifier's
 ripple on the Va tap kept references from settling within 2 us. The VREF filter is 110 ns and Va has
 its own 90 ns filter inside cvf_reference. Start-up is 1.45 us.
+
+**Current-fed string top sagged.** The buses and the follower input keep the charge that every
+step takes from the taps. On a current-fed string that charge shows as an average current times up
+to 675 ohm, and the 2 pF tap capacitors stretched it into a tail of tens of ns, so the tap in use
+was still about 1.2 mV low 10 ns after its step. The string top is now driven by a native NMOS
+follower whose gate is a replica on a 200 uA reference string, with a slow trim loop that holds the
+top on the reference. The tap capacitors are gone, and VREF and VREFC take their taps from the
+reference string. RAMP_C's hold error fell from 957 to 741 uV at tt; the rest is not traced yet.
+
+**RAMP_C appeared to start early.** ramp_c_start read 0.65 ns because the previous step's tail was
+still creeping past 78 uV, not because the next step moved early. It read 1.07 ns once the string
+top was fixed.
+
+**The native follower disturbed its replica.** The return step coupled through the pass device's
+gate into the replica diode and the reference string, which were 1.3 mV off 28 ns later. A 20 pF
+capacitor now holds that gate.
+
+**VREF shared the RAMP_C follower.** The bank's Ch charge kicks VREF by 3 to 5 mV at every step,
+and the shared follower left it 1.2 to 1.7 mV off at the deciding edge with 58.7 degrees of phase
+margin. VREF now has its own 16 mA follower (miller_follower_vref) with 5 pF and 170 ohm, which
+gives 0.70 mV at the deciding edge and 62.5 degrees at tt, at 23 mW more. The row (200 uV) is still
+open.
+
+**Select kick on downward steps (open).** At low levels the PMOS half of the newly selected bus
+switch is off, so the NMOS half's turn-on kicks the DAC output up about 5 mV and RAMP_C moves 0.75
+to 0.9 mV against the step. Wider switches settled no faster and raised the excursion to 2.1 mV.
+
+**RAMP_F followed VREF.** The integrator used the live VREF line as its reference, so the staircase's
+1 to 2 mV kicks and VREF's slow recovery showed in the fine ramp as 0.584 LSB of linearity error and
+0.145 LSB of plate error at tt. The integrator now samples VREF at the run edge onto 2 pF with a
+half-size dummy switch, which gives 0.006 and 0.001 LSB. The dip had also shortened the span by
+1.2 %, so the trim was retuned from 1.0565 to 1.068.
+
+**The C.V.f loop started from the wrong point.** With the clock still, the switched capacitor drew
+nothing, so the loop's node floated 0.3 V high and the first conversions ran up to 60 % fast. A clock
+detector now loads the node with a matching resistor while the clock is still, and the loop is
+faster (L = 4 OTA with a 7.6 uA tail, 1.8 pF). From the channel decks' operating point the first
+conversion is within 0.05 LSB, so the channel warm-up went from 1.5 us to 100 ns. The start-up bench
+from power-up now reads 2.065 us at tt, against 2, because VREF is slow to charge from the new
+200 uA reference string.
+
+**The stability bench read the va filter as part of the C.V.f loop.** Injecting at va puts the
+filter's pole inside the measured loop, and in one trial the bench read 82 degrees where the loop
+had 22. The C.V.f margin was checked at the OTA input in a separate deck (69.2 degrees on range A,
+62.4 on range B at tt); the bench still injects at va.
 
 ## Channel
 
@@ -159,6 +223,12 @@ loads (0.25 uA each) in place of the mirrored ones, a 4 uA tail and a latch cloc
 the threshold, against 1 mV, and the column's power grew to 91 uW against 80. The coarse current is
 not yet switched down for the fine phase.
 
+**Input 902 lost its code.** Row 0 of convert16 was rerun on the previous circuit with column 6's
+nodes saved (tt, trtol 1). At level 15, X reached 0.8998 V only about 1 ns before the deciding edge,
+1.8 mV past F's threshold, and F did not take it while C did. F decided at level 16, and X then
+needed about 76.5 counts to fall back through the threshold, past the 76-count window, so the
+column gave no fine trip. The fixes are the faster coarse decision and the RAMP_C arrival above.
+
 ## Benches
 
 **Step bench read clock kicks as trips.** The comparator outputs only change on clock edges, and
@@ -190,7 +260,24 @@ xtrtol 3 with reltol 3e-3 847 s, xtrtol 2 with reltol 3e-3 954 s, and xtrtol 7 w
 913 s. The last three hold every column at the same level as trtol 1, show no chatter, and move
 single fine trips by one count either way, which is the quantization of a trip that falls close to
 a clock edge. The channel decks therefore use ngspice's analog defaults (xtrtol 7, reltol 1e-3),
-which cost 0.70 of the old setting, once convert16 agrees at both settings (below).
+which cost 0.70 of the old setting.
+
+**convert16 at both settings.** On the circuit with the new comparator and ramp generator, convert16
+ran at tt with trtol 1 and reltol 3e-3, and with xtrtol 7 and reltol 1e-3, on the same files and at
+the same time (3387 s and 2603 s of CPU, with the machine shared):
+
+| setting | row 0 | row 1 | error_max_lsb | order_errors |
+|---|---|---|---|---|
+| trtol 1, reltol 3e-3 | 210 532 980 8 449 718 907 1021 | 210 532 980 101 336 645 805 988 | 1.57 | 0 |
+| xtrtol 7, reltol 1e-3 | 209 531 980 7 449 716 907 1019 | 210 530 980 100 336 644 804 987 | 2.07 | 1 |
+
+Every input holds the same level and converts at both settings. The codes differ by 0 to 2 LSB, all
+in the same direction, which is within one count on each of the two trips that a CDS code subtracts.
+The difference still changes a verdict: at the level-9 pair (527.5 and 528.5 LSB) the codes are 532
+and 532 at trtol 1 but 531 and 530 with xtrtol, one order error. The codes therefore do not agree
+exactly. The setting is kept because the whole CI run cannot finish within 60 minutes at trtol 1,
+and both rows are unmet at both settings; the agreement is to be checked again once the
+coarse-boundary step is fixed.
 
 **Range B inputs 1000 times too small.** The deck generator wrote the range B LSB as 0.4m/1024
 instead of 0.4/1024, so every range B input sat near zero. Fixed in benches/make_decks.py.
