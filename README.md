@@ -131,7 +131,8 @@ about 1.5 times against a run alone.
 | startup | 3 us from power-up | 341 to 357 s a corner |
 | noise, stability | .noise and .ac | seconds |
 
-The whole CI run took 62 minutes (signoff run 3725 s), against the 60 allowed. Two convert16 runs of
-another check shared the cores for its first 40 minutes. The range A runs of convert8 set the
+That CI run took 62 minutes (signoff run 3725 s), with two convert16 runs of another check sharing
+the cores for its first 40 minutes. The next CI run, of commit 2b372b0 on an otherwise idle machine,
+took 56 minutes, within the 60 allowed but above the 30 aimed at. The range A runs of convert8 set the
 critical path, and crosstalk only starts once convert8 and the step samples free a core (cpu_budget
 in signoff/pending).
