@@ -37,6 +37,10 @@ def need(values, name):
     return values[name]
 
 
+def reset_found(record):
+    return record.f_valid and record.c_found
+
+
 def figures(text, kinds, columns, overrange=()):
     """Every figure of the bench, from the log's text and the kind of each row in order.
 
@@ -69,7 +73,7 @@ def figures(text, kinds, columns, overrange=()):
     # A column whose reset lost a trip has no CDS code at all, so the fit is left unprinted and
     # the row fails for want of a figure; fitted codes that are all 0 would otherwise read 0 LSB.
     quiet = by_kind.get("quiet", [])
-    lost_reset = any(not (row[col][0].f_valid and row[col][0].c_found) for _, _, row in quiet for col in in_range)
+    lost_reset = any(not reset_found(row[col][0]) for _, _, row in quiet for col in in_range)
     if quiet and not lost_reset:
         inputs = [x for row_inputs, _, _ in quiet for x in row_inputs]
         all_codes = [c for _, row_codes, _ in quiet for c in row_codes]
@@ -79,7 +83,7 @@ def figures(text, kinds, columns, overrange=()):
     # reset counts, which must stay clear of the guard and the window's end; a reset that lost
     # a trip is counted apart, so that it can't hide behind the others' extremes
     resets = [pair[0] for row in rows[:len(kinds)] for pair in row.values()]
-    found = [record for record in resets if record.f_valid and record.c_found]
+    found = [record for record in resets if reset_found(record)]
     result["reset_misses"] = len(resets) - len(found)
     if found:
         result["reset_yf_min"] = min(record.yf for record in found)

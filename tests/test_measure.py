@@ -84,18 +84,25 @@ def test_garbled_log_fails_the_entry_point(tmp_path):
     assert " = " not in done.stdout
 
 
-def test_entry_point_reads_range_b_rows_and_over_range(tmp_path):
-    (tmp_path / "run.log").write_text((CASES / "convert8_range_b.log").read_text())
-    arguments = ["--rows", "quiet,1mhz,10mhz", "--rows-range-b", "quiet", "--overrange-range-b", "4"]
-    done = run_convert(tmp_path, *arguments, range_b=1)
+RANGE_B_ARGUMENTS = ["--rows", "quiet,1mhz,10mhz", "--rows-range-b", "quiet", "--overrange-range-b", "4"]
+
+
+def range_b_figures(tmp_path, case):
+    """convert8's post on range B over a case log: the finished run and its printed figures."""
+    (tmp_path / "run.log").write_text((CASES / case).read_text())
+    done = run_convert(tmp_path, *RANGE_B_ARGUMENTS, range_b=1)
     assert done.returncode == 0, done.stderr
-    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    return done, dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+
+
+def test_entry_point_reads_range_b_rows_and_over_range(tmp_path):
+    done, figures = range_b_figures(tmp_path, "convert8_range_b.log")
     assert figures["overrange_ok"] == "1"
     assert float(figures["error_max_lsb"]) < 0.5
     assert float(figures["conversion_max_us"]) == pytest.approx(0.775)
     assert "codes (quiet): 975 976 902 535 1023 553 983 1001" in done.stdout
     # the same log holds one row, where range A asks for three
-    assert run_convert(tmp_path, *arguments, range_b=0).returncode != 0
+    assert run_convert(tmp_path, *RANGE_B_ARGUMENTS, range_b=0).returncode != 0
 
 
 # straight line and order
@@ -218,11 +225,7 @@ def test_signal_without_a_trip_reads_zero_with_no_flag():
 
 
 def test_lost_resets_leave_no_linearity(tmp_path):
-    (tmp_path / "run.log").write_text((CASES / "convert8_lost_resets.log").read_text())
-    arguments = ["--rows", "quiet,1mhz,10mhz", "--rows-range-b", "quiet", "--overrange-range-b", "4"]
-    done = run_convert(tmp_path, *arguments, range_b=1)
-    assert done.returncode == 0, done.stderr
-    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    _, figures = range_b_figures(tmp_path, "convert8_lost_resets.log")
     assert "error_max_lsb" not in figures and "order_errors" not in figures
     assert figures["reset_misses"] == "8"
     assert figures["overrange_ok"] == "1"
