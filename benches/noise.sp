@@ -89,11 +89,12 @@ hload_sense load_sense 0 vload_drain 1
 * ramp followers on their bank load
 * The follower inputs come from bench sources: the string's own thermal noise (its taps see a few
 * hundred ohms) is left out, and so are the tap switches, whose 5 V NMOS the kit gives negative
-* thermal noise when fully on.
+* thermal noise when fully on. The string top's follower and its trim loop are left out as well,
+* so their noise at the taps is not in this estimate.
 vtap_c tap_c 0 'l0 + 8*dvc' ac 0
 vtap_r tap_r 0 {vref_level} ac 0
 xfollower_c tap_c ramp_c_r vbias_c vddr 0 miller_follower
-xfollower_r tap_r vref_r vbias_r vddr 0 miller_follower
+xfollower_r tap_r vref_r vbias_r vddr 0 miller_follower_vref
 vbank_hold bank_hold 0 0
 vbank_az bank_az 0 0
 xbank bank_hold bank_az ramp_c_r vref_r vref_r vref_r vx_r vdda 0 bank

@@ -11,7 +11,7 @@ Larquant stability: loop gain of every feedback loop, each with its load
 .include "cells/column.spice"
 .include "benches/lib/pixel.spice"
 
-* Every loop closes at an amplifier's input, so the loop gain is read as
+* Most loops close at an amplifier's input, so the loop gain is read as
 * T = v(feedback) / (v(input) - v(feedback)) with an AC source on the input.
 
 * supplies and reference
@@ -74,13 +74,26 @@ xsf ramp_f vdda plate_f 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=256
 cplate_f plate_f 0 28p
 cwire ramp_f 0 2p
 
-* C.V.f loop, clock held high
-vva va 0 dc 0.6 ac 1
+* C.V.f loop on both ranges' Va, clock held high
+* A test signal at va would pass the va filter, whose pole then reads as part of the loop, so the
+* loop is broken at the OTA input instead. Middlebrook's double injection: the probe's voltage in
+* the first AC run, the current source in the second.
 vclk clk 0 {vdd}
-xcvf clk va iout vddr 0 cvf_reference
+vva_a va_a 0 0.6
+xcvf_a clk va_a iout_a node_a vaf_a gate_a vbp_a nb_a vddr 0 cvf_reference_core
+xota_a probe_a vaf_a gate_a vbp_a nb_a vddr 0 cvf_reference_ota
+vprobe_a probe_a node_a dc 0 ac 1
+iprobe_a 0 probe_a dc 0 ac 0
 * Mean load of the switched capacitor, 1 / (Cs f) at 100 MHz (about 100 fF).
-rsc xcvf.node 0 100k
-vout iout 0 0.6
+rsc_a node_a 0 100k
+vout_a iout_a 0 0.6
+vva_b va_b 0 0.3
+xcvf_b clk va_b iout_b node_b vaf_b gate_b vbp_b nb_b vddr 0 cvf_reference_core
+xota_b probe_b vaf_b gate_b vbp_b nb_b vddr 0 cvf_reference_ota
+vprobe_b probe_b node_b dc 0 ac 1
+iprobe_b 0 probe_b dc 0 ac 0
+rsc_b node_b 0 100k
+vout_b iout_b 0 0.6
 
 * auto-zero loop of comparator F: a column in the auto-zero state, driven at X through S_x
 * With a symmetric pair the loop gain is T = H/(1 - H), where H is the response of R to X.
@@ -111,29 +124,24 @@ let t_i = v(xint.sum) / (v(xint.ref) - v(xint.sum))
 let t_x = v(vx) / (v(xbias.vxd) - v(vx))
 let m_x = db(t_x)
 let p_x = 180 + 180 / pi * cph(t_x)
-let t_v = v(xcvf.node) / (v(va) - v(xcvf.node))
 let m_c = db(t_c)
 let m_r = db(t_r)
 let m_s = db(t_s)
 let m_i = db(t_i)
-let m_v = db(t_v)
 let p_c = 180 + 180 / pi * cph(t_c)
 let p_r = 180 + 180 / pi * cph(t_r)
 let p_s = 180 + 180 / pi * cph(t_s)
 let p_i = 180 + 180 / pi * cph(t_i)
-let p_v = 180 + 180 / pi * cph(t_v)
 meas ac fu_ramp_c when m_c=0 fall=1
 meas ac fu_vref when m_r=0 fall=1
 meas ac fu_vrefc when m_s=0 fall=1
 meas ac fu_top when m_t=0 fall=1
 meas ac fu_integrator when m_i=0 fall=1
-meas ac fu_cvf when m_v=0 fall=1
 meas ac pm_ramp_c_deg find p_c at=fu_ramp_c
 meas ac pm_vref_deg find p_r at=fu_vref
 meas ac pm_vrefc_deg find p_s at=fu_vrefc
 meas ac pm_top_deg find p_t at=fu_top
 meas ac pm_integrator_deg find p_i at=fu_integrator
-meas ac pm_cvf_deg find p_v at=fu_cvf
 meas ac fu_vx when m_x=0 fall=1
 meas ac pm_vx_deg find p_x at=fu_vx
 let h_az = v(xcol_az.xfine.ref) / v(xcol_az.sum)
@@ -142,15 +150,37 @@ let m_az = db(t_az)
 let p_az = 180 + 180 / pi * cph(t_az)
 meas ac fu_autozero when m_az=0 fall=1
 meas ac pm_autozero_deg find p_az at=fu_autozero
-let pms = vector(8)
-let pms[0] = pm_ramp_c_deg
-let pms[1] = pm_vref_deg
-let pms[2] = pm_vrefc_deg
-let pms[3] = pm_integrator_deg
+let tv_a = -v(node_a) / v(probe_a)
+let tv_b = -v(node_b) / v(probe_b)
+
+* C.V.f loop, current injection
+alter @vprobe_a[acmag]=0
+alter @vprobe_b[acmag]=0
+alter @iprobe_a[acmag]=1
+alter @iprobe_b[acmag]=1
+ac dec 40 1e3 3e9
+let ti_a = i(vprobe_a) / (1 - i(vprobe_a))
+let ti_b = i(vprobe_b) / (1 - i(vprobe_b))
+let t_v = (ac1.tv_a * ti_a - 1) / (ac1.tv_a + ti_a + 2)
+let t_vb = (ac1.tv_b * ti_b - 1) / (ac1.tv_b + ti_b + 2)
+let m_v = db(t_v)
+let m_vb = db(t_vb)
+let p_v = 180 + 180 / pi * cph(t_v)
+let p_vb = 180 + 180 / pi * cph(t_vb)
+meas ac fu_cvf when m_v=0 fall=1
+meas ac fu_cvf_b when m_vb=0 fall=1
+meas ac pm_cvf_deg find p_v at=fu_cvf
+meas ac pm_cvf_b_deg find p_vb at=fu_cvf_b
+let pms = vector(9)
+let pms[0] = ac1.pm_ramp_c_deg
+let pms[1] = ac1.pm_vref_deg
+let pms[2] = ac1.pm_vrefc_deg
+let pms[3] = ac1.pm_integrator_deg
 let pms[4] = pm_cvf_deg
-let pms[5] = pm_vx_deg
-let pms[6] = pm_autozero_deg
-let pms[7] = pm_top_deg
+let pms[5] = ac1.pm_vx_deg
+let pms[6] = ac1.pm_autozero_deg
+let pms[7] = ac1.pm_top_deg
+let pms[8] = pm_cvf_b_deg
 let pm_min_deg = vecmin(pms)
 echo "pm_min_deg = $&pm_min_deg"
 .endc

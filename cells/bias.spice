@@ -27,15 +27,17 @@ xnp p0 iref vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=8 ad=4.64 as=4.64
 xnc vbias_c iref vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=72 l=2 nf=36 ad=20.9 as=20.9 pd=144.6 ps=144.6
 * 45 uA, VREF follower, as strong as RAMP_C's: the bank's Ch carries every step into VREF
 xnr vbias_r iref vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=72 l=2 nf=36 ad=20.9 as=20.9 pd=144.6 ps=144.6
-* 2.5 uA, VREFC follower and the string top's trim loop, which carry no step during conversion
-xns vbias_s iref vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 20 uA, VREFC follower and the string top's trim loop, which carry no step during conversion
+* At 2.5 uA this line took 1.2 us to come down at power-up, and VREFC and the string top
+* waited for it.
+xns vbias_s iref vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 nf=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * 25 uA, vx buffer
 xnx vbp_x iref vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* follower bias diodes, 1/20 of each tail
+* follower bias diodes, 1/20 of each tail (vbias_s: eight such units, 2/5 of its tails)
 xpc vbias_c vbias_c vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpr vbias_r vbias_r vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xps vbias_s vbias_s vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xps vbias_s vbias_s vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xpx vbp_x vbp_x vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * 10 uA master, string and vbn mirrors

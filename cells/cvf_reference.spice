@@ -28,7 +28,36 @@ xm1 y a vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 xm2 y a vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends cvf_reference_inv
 
-.subckt cvf_reference clk va iout vddr vssr
+.subckt cvf_reference_ota node vaf gate vbp nb vddr vssr
+
+* symmetric OTA, 7.6 uA tail, node on the sourcing side
+* Cascoded output and mirror branches: the OTA output moves by about 0.4 V between the ranges'
+* Va, and the plain L = 2 OTA turned that into 3 to 7 mV of offset, which does not scale with Va.
+* All mirror drains sit near one Vgs. L = 4 keeps the range B offset at the L = 8 figure (0.5 mV)
+* with a quarter of the gate area, so the mirror poles sit well above the loop's 1.4 MHz.
+xm1 da node tail vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm2 db vaf tail vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm3 da da vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4 db db vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5 c5 da vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5c dc vcn c5 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6 dc dc vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7 gp dc vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm7c gate vcp gp vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm8 gn db vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm8c gate vcn gn vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm9 tail vbp vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cascode bias, two-diode stacks at the OTA's own current density, about 3.8 uA
+xmb1 vcn vbp vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb2 vcn vcn nb vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb3 nb nb vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb4 vcp nb vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb5 vcp vcp pb vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmb6 pb pb vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends cvf_reference_ota
+
+.subckt cvf_reference_core clk va iout node vaf gate vbp nb vddr vssr
 
 xs clk clk_q clk_n vddr vssr cvf_reference_shift
 
@@ -63,32 +92,6 @@ xrb vbp vssr vssr sky130_fd_pr__res_high_po_0p35 l=80
 xrv va vaf vssr sky130_fd_pr__res_high_po_0p35 l=12
 xcv vaf vssr sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
-* symmetric OTA, 7.6 uA tail, node on the sourcing side
-* Cascoded output and mirror branches: the OTA output moves by about 0.4 V between the ranges'
-* Va, and the plain L = 2 OTA turned that into 3 to 7 mV of offset, which does not scale with Va.
-* All mirror drains sit near one Vgs. L = 4 keeps the range B offset at the L = 8 figure (0.5 mV)
-* with a quarter of the gate area, so the mirror poles sit well above the loop's 1.4 MHz.
-xm1 da node tail vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm2 db vaf tail vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm3 da da vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4 db db vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5 c5 da vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5c dc vcn c5 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm6 dc dc vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm7 gp dc vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm7c gate vcp gp vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm8 gn db vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm8c gate vcn gn vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm9 tail vbp vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* cascode bias, two-diode stacks at the OTA's own current density, about 3.8 uA
-xmb1 vcn vbp vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb2 vcn vcn nb vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb3 nb nb vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb4 vcp nb vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb5 vcp vcp pb vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmb6 pb pb vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
 * dominant pole of the loop
 * 1.8 pF for 1.4 MHz and 69 degrees on range A, 62 on range B; node's own pole, 5 pF against
 * the follower's 1/gm, is the next one. 1.15 pF gave 60 and 53 degrees.
@@ -122,4 +125,10 @@ xrbl bleed vssr vssr sky130_fd_pr__res_high_po_0p35 l=94
 xmf drain gate node vssr sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmd drain drain vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmo iout drain vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends cvf_reference_core
+
+* The OTA is a subcircuit of its own so that the stability bench can break the loop at its input.
+.subckt cvf_reference clk va iout vddr vssr
+xcore clk va iout node vaf gate vbp nb vddr vssr cvf_reference_core
+xota node vaf gate vbp nb vddr vssr cvf_reference_ota
 .ends cvf_reference

@@ -61,7 +61,10 @@ xci4 sum out sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 
 * reset and current steering
 * The current goes to vref while run = 0, so no current flows through the reset switch.
-xrst sum run_n out vssr sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The reset discharges 44 pF. At 2 um it took 60 ns a time constant, so a conversion that
+* followed the shorter gap (the reset, 280 ns) started its ramp 0.9 mV from where the signal
+* started, and CDS kept the difference. At 8 um every start is the same within 5 uV.
+xrst sum run_n out vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xin iin run_q sum vssr sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdump iin run_n vref vssr sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends fine_integrator

@@ -293,7 +293,9 @@ xnd feed feed rtop vssr sky130_fd_pr__nfet_05v0_nvt w=80 l=1 nf=8 ad=23.2 as=23.
 xnf vddr feed top vssr sky130_fd_pr__nfet_05v0_nvt w=800 l=1 nf=80 ad=232 as=232 pd=1601 ps=1601
 * The pass device's gate capacitance carries every kick on the top into the replica,
 * whose own string takes tens of ns to recover, so its gate is held by a capacitor.
-xcg feed vssr sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* 10 pF, because it charges through the 6.75 kohm reference string at power-up, and with
+* 20 pF VREF took about 2 us to come within 78 uV.
+xcg feed vssr sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 * top decoupling, for the edges faster than the follower
 xct top vssr sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 

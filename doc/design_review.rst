@@ -208,8 +208,10 @@ are about timing, the shared lines' budgets and CPU.
      - VREF within 0.2 mV at every deciding edge; convert8's bank follows its brightest column.
      - ``vref_decision_error`` (ramp bench); ``tests/test_generated.py`` for the bank's column
      - convert8's bank follows its brightest converting column (``tests/test_generated.py``).
-       VREF now has its own follower: ``vref_decision_error`` reads 702 uV at tt against 200, so the
-       row stays open.
+       VREF now has its own follower: ``vref_decision_error`` reads 694 uV at tt against 200, so the
+       row stays open. In convert16 at tt the case was seen as the review put it: VREF sat 0.6 to
+       1.0 mV low while the bank tracked, and a fine trip taken before the bank held read 2 LSB high
+       (doc/failures.md).
    * - 13
      - A full-scale fall of the column line barely fits between the transfer and the end of the
        signal sample.

@@ -33,34 +33,35 @@ interpolating TDC of that paper is later work.
 ## Results
 
 Every figure below is from the schematic (leaf cells with junction areas and estimated wire
-loads; no layout is drawn yet), simulated with `set xtrtol=7`. "CI" is the CI run of commit 4d367a9
-on a clean clone (`signoff run signoff/larquant.toml`), and "sim" is `signoff sim
-signoff/larquant.toml BENCH` at the corners named, on the same circuit.
+loads; no layout is drawn yet), simulated with `set xtrtol=7`. "sim" is `signoff sim
+signoff/larquant.toml BENCH --corner tt` on the circuit of this commit, and "CI 4d367a9" is the CI
+run of that earlier commit on a clean clone, whose circuit differs from this one in the integrator's
+reset switch, the bias of vbias_s and the replica gate capacitor (doc/failures.md).
 
 | specification row | limit | result | run |
 |---|---|---|---|
-| typical_linearity (convert16.error_max_lsb) | 1 LSB | 2.07, unmet (1.57 at trtol 1) | convert16 sim, tt |
-| typical_order (convert16.order_errors) | 0 | 1, unmet: the level-9 pair (0 at trtol 1) | convert16 sim, tt |
+| typical_linearity (convert16.error_max_lsb) | 1 LSB | 0.85, met | convert16 sim, tt |
+| typical_order (convert16.order_errors) | 0 | 0, met | convert16 sim, tt |
 | typical_conversion_time (convert16.conversion_max_us) | 0.8 us | 0.776, met | convert16 sim, tt |
 | column_power (convert16.column_power_uw) | 80 uW | 77.2, met | convert16 sim, tt |
-| codes of the sixteen inputs | | row 0: 209 531 980 7 449 716 907 1019; row 1: 210 530 980 100 336 644 804 987 | convert16 sim, tt |
+| codes of the sixteen inputs | | row 0: 210 530 980 6 448 716 906 1020; row 1: 211 531 981 101 336 645 804 988 | convert16 sim, tt |
 | the inputs, in LSB of range A | | row 0: 207.5 527.5 975.5 6 444.4 712 902 1015; row 1: 208.5 528.5 976.5 100.3 333.3 640.7 800.2 983.7 | |
-| ramp_c_hold_error, ramp_c_excursion (ramp) | 78 uV | 741 and 901, unmet | ramp sim, tt |
+| ramp_c_hold_error, ramp_c_excursion (ramp) | 78 uV | 762 and 917, unmet | ramp sim, tt |
 | ramp_c_start (ramp) | at least 1 ns | 1.07, met | ramp sim, tt |
-| vref_hold_error, vref_decision_error (ramp) | 78, 200 uV | 203 and 702, unmet | ramp sim, tt |
-| ramp_f_linearity, ramp_f_plate_error (ramp) | 0.1 LSB | 0.006 and 0.001, met | ramp sim, tt |
-| ramp power (ramp.ramp_power_mw, reported) | about 80 mW | 127.4 | ramp sim, tt |
-| coarse_overdrive (comparator) | 1 mV | 0.94 (range A), 0.25 (range B), met at tt; no figure at ss_cold | comparator sim, tt and ss_cold |
-| hold_margin, latch_resolution (comparator) | at least 1 ns, at most 2 ns | 2.14 and 0.69 at tt, met; no figure at ss_cold | comparator sim, tt and ss_cold |
-| corner_linearity (convert8.error_max_lsb) | 1.5 LSB | 0.62 (range A) and 0.46 (range B) at tt, met; at ss_cold every reset conversion loses its trips; 59.6 and 304 at ff_hot, where the top inputs read 1023 | convert8, CI |
-| corner_conversion_time (convert8.conversion_max_us) | 0.8 us | 0.776 at every corner on both ranges, met | convert8, CI |
-| ripple_1mhz, ripple_10mhz (convert8, range A) | 1 LSB | 1 and 2 at tt, 3 and 2 at ff_hot; 909 at ss_cold | convert8, CI |
-| range_b_overrange (convert8, range B) | 1 | 1 at every corner, met | convert8, CI |
-| crosstalk (crosstalk.crosstalk_lsb) | 0.25 LSB | 4, unmet | crosstalk, CI, tt |
-| coarse_step_sigma (step.step_error_lsb) | 0.3 LSB sigma | 1.21 LSB sigma over the 25 of 30 samples that converted, unmet | step, CI, 30 samples at tt |
-| input_noise (noise.input_noise_uv) | 400 uV | 475 (tt), 607 (ss_cold), 482 (ff_hot), unmet | noise sim, 85 C |
-| loop_stability (stability.pm_min_deg) | 60 deg | 62.4 (tt), 64.9 (ss_cold), 60.6 (ff_hot), met | stability sim |
-| ramp_startup (startup.settle_us) | 2 us | 2.065 (tt), 2.42 (ss_cold), 1.66 (ff_hot), unmet | startup, CI |
+| vref_hold_error, vref_decision_error (ramp) | 78, 200 uV | 230 and 694, unmet | ramp sim, tt |
+| ramp_f_linearity, ramp_f_plate_error (ramp) | 0.1 LSB | 0.017 and 0.001, met | ramp sim, tt |
+| ramp power (ramp.ramp_power_mw, reported) | about 80 mW | 127.5 | ramp sim, tt |
+| coarse_overdrive (comparator) | 1 mV | 0.94 (range A), 0.25 (range B), met at tt; no figure at ss_cold | CI 4d367a9 (same comparator) |
+| hold_margin, latch_resolution (comparator) | at least 1 ns, at most 2 ns | 2.14 and 0.69 at tt, met; no figure at ss_cold | CI 4d367a9 (same comparator) |
+| corner_linearity (convert8.error_max_lsb) | 1.5 LSB | 0.62 (range A) and 0.46 (range B) at tt, met; at ss_cold every reset conversion loses its trips; 59.6 and 304 at ff_hot, where the top inputs read 1023 | convert8, CI 4d367a9 |
+| corner_conversion_time (convert8.conversion_max_us) | 0.8 us | 0.776 at every corner on both ranges, met | convert8, CI 4d367a9 |
+| ripple_1mhz, ripple_10mhz (convert8, range A) | 1 LSB | 1 and 2 at tt, 3 and 2 at ff_hot; 909 at ss_cold | convert8, CI 4d367a9 |
+| range_b_overrange (convert8, range B) | 1 | 1 at every corner, met | convert8, CI 4d367a9 |
+| crosstalk (crosstalk.crosstalk_lsb) | 0.25 LSB | 4, unmet | crosstalk, CI 4d367a9, tt |
+| coarse_step_sigma (step.step_error_lsb) | 0.3 LSB sigma | 1.21 LSB sigma over the 25 of 30 samples that converted, unmet | step, CI 4d367a9, 30 samples at tt |
+| input_noise (noise.input_noise_uv) | 400 uV | 473, unmet | noise sim, tt, 85 C |
+| loop_stability (stability.pm_min_deg) | 60 deg | 62.4 (RAMP_C follower; the C·V·f loop reads 69.3 on range A and 63.0 on range B), met | stability sim, tt |
+| ramp_startup (startup.settle_us) | 2 us | 1.665, met at tt | startup sim, tt |
 | model rows, logic bench, reset test and flow | | not built | |
 
 Unmet rows and every part not yet built are listed with their reasons in `signoff/pending`, which CI
@@ -108,7 +109,7 @@ benches against the locked limits of the specification. Its last line is the ver
 |---|---|
 | cells/ | one SPICE subcircuit a block (staircase_dac.spice is written by staircase_dac.py) |
 | rtl/ | sequencer, column logic, top level, and the d_cosim wrapper for ngspice |
-| benches/ | ngspice decks (the channel decks are written by make_decks.py), block benches in blocks/ |
+| benches/ | ngspice decks (the channel decks are written by make_decks.py), block benches in blocks/ (these take the kit's corner header from whoever runs them) |
 | measure/ | Python measurements: code assembly, straight-line fit, order, conversion time, power, ripple, noise |
 | signoff/ | the configuration, the copy of the locked limits, and the pending list |
 | tests/ | pytest tests, cases/ (made here), faults/ (planted bugs) |

@@ -92,6 +92,26 @@ falling edge before the output latch flips. The comparator bench stops at ss_col
 Wider second-stage loads and a larger latch brought 1 mV to 1.1 ns there but broke the tt threshold
 searches, and an LVT latch decided erratically in the column, so none of them was kept.
 
+**Early fine trips read high.** In a one-column bench with bench ramps at tt
+(benches/blocks/fine_settle.sp, reltol 1e-4), F's threshold at X was 0.75 LSB higher for a trip 5
+cycles after HOLD than for one 17 cycles after it, 0.40 LSB at 7 cycles, 0.24 at 9 and 0.10 at 12,
+and about the same at a high level. The band-limit capacitor leaves its short at zero while the held
+X holds the second-stage outputs tens of mV apart, and at 2 uA it settles with about 22 ns. Keeping the 4
+uA tail on for the first 35 ns of the fine phase (a vbn unit discharging a small MIM capacitor)
+gave 0.67 LSB at 5 cycles, 0.27 at 7, 0.10 at 9 and -0.03 at 12 in the same bench. Below 9 cycles
+it does not help, because at 4 uA the outputs sit further apart and dropping to 2 uA restarts the
+same settling. In convert16 at tt it read 1.08 LSB and 77.8 uW, against 0.85 LSB and 77.2 uW
+without it on the same circuit otherwise, with most codes one count lower, so it was not adopted.
+Open: a longer guard would keep F's trips clear of the settling; the guard is still 4 cycles.
+
+**Threshold shifts hidden by the default reltol.** In the same bench at reltol 1e-3 the threshold at X
+moved by 0.5 mV and the distances came out of order. The bench sets reltol 1e-4, where two runs
+with different starting points agreed within 15 uV.
+
+**A larger band-limit capacitor alone does not meet the noise row.** Sides of 10 and 14 um in place of
+7 um gave input_noise 431.6 and 407.6 uV at tt (475 before). Only about a quarter of the comparator
+term goes at four times the area, and the settling after HOLD would be slower. Not adopted.
+
 ## Ramp generator
 
 **Staircase settling limited by the string.** The RAMP_C follower alone settles a 50 mV step into
@@ -166,7 +186,36 @@ from power-up now reads 2.065 us at tt, against 2, because VREF is slow to charg
 **The stability bench read the va filter as part of the C.V.f loop.** Injecting at va puts the
 filter's pole inside the measured loop, and in one trial the bench read 82 degrees where the loop
 had 22. The C.V.f margin was checked at the OTA input in a separate deck (69.2 degrees on range A,
-62.4 on range B at tt); the bench still injects at va.
+62.4 on range B at tt). The bench now breaks the loop at the OTA input on both ranges, with
+Middlebrook's double injection (a voltage run, then a current run), and reads 69.3 and 63.0 degrees
+at tt. Injecting voltage alone there read 0.14 to 0.20 degrees more.
+
+**RAMP_C rings into the 8 ns point (open).** Read from the ramp bench's waveforms at tt: after a
+conversion step RAMP_C peaks about 2.3 mV high at 4.7 ns and dips 1.2 mV low at 7 ns, so at 8 ns the
+low levels sit 0.4 to 0.75 mV low and are back by 10 ns. The follower with the 89 pF bank rings at
+about 200 MHz, and its 400 um input pair returns charge into the DAC output, which sees about 1.1
+kohm through the NMOS tap, row and select switches. A bench of the follower, the bank and the VREF
+follower driven through 10 ohm in place of 1 kohm settled to 30 uV, so the switch resistance with
+the follower's input capacitance is the limit. Smaller input pairs (100 and 160 um) with new
+compensation brought the low levels within 130 uV, but the error then rose about 50 uV a level and
+the 17-to-0 return step no longer arrived in its cycle. 8 um tap switches moved every level about
+100 uV lower. The best candidate (Cc 43 x 43 um, zero resistor l = 8, 8 um tap switches) read 599
+uV in the ramp bench at tt, but its return step missed the arrival window, so it was not adopted.
+
+**String top higher during a conversion (open).** The top sits 90 to 180 uV above its held value
+during a conversion, from the auto-zero release 60 ns before it and from the steps themselves, which
+tilts the hold error from negative at the low levels to +130 to +210 uV at the top. The RAMP_C output
+stage's bias line also takes a 3 mV kick from every step through the gate-drain capacitance and
+builds up over the conversion; a stronger bias diode and a cascoded output device each made the
+hold error worse.
+
+**Start-up held by the reference string.** The replica's gate capacitor (20 pF) and the feed node
+charge through the 6.75 kohm reference string, about 200 ns a time constant, and VREF needed about
+nine of them to come within 78 uV (2.065 us at tt). Meanwhile vbias_s, pulled down by only 2.5 uA
+through the output-stage gates of the VREFC follower and the trim loop, took 1.2 us to settle, with
+VREFC at 0.1 V and the string top 45 to 60 mV low until then. The gate capacitor is 10 pF now and
+vbias_s runs at 20 uA. Removing the gate capacitor (1.865 us) let the trim loop's late move kick the
+reference string by 1.8 mV, and the faster vbias_s with 20 pF kept (2.17 us) was slower than before.
 
 ## Channel
 
@@ -228,6 +277,26 @@ nodes saved (tt, trtol 1). At level 15, X reached 0.8998 V only about 1 ns befor
 1.8 mV past F's threshold, and F did not take it while C did. F decided at level 16, and X then
 needed about 76.5 counts to fall back through the threshold, past the 76-count window, so the
 column gave no fine trip. The fixes are the faster coarse decision and the RAMP_C arrival above.
+
+**The first row's reset read two codes low.** In convert16 at tt every reset of row 0 gave
+yf = 20 and yc = 51, and every reset of row 1 gave 18 and 50, so row 0's codes sat 2 LSB above row
+1's and the line fit took the difference as error. A warm-up of 1 us in place of 100 ns left it
+unchanged. A rerun with the ramps saved showed RAMP_F resting at a different level before each
+conversion: 0.78 mV above VREF at the operating point, 0.61 mV after the 390 ns gap before a signal
+conversion, and 0.25 mV below VREF after the 280 ns gap before a reset. The integrator's reset
+switch (2 um) discharged the 44 pF integrating capacitor with a 60 ns time constant, so each ramp
+started where the gap left it and CDS kept the 0.9 mV difference between reset and signal. The
+switch is 8 um now. In a bench of the C·V·f reference and the integrator alone at tt, every ramp
+then starts within 5 uV of the others, and count 0 sits 50 to 65 uV below the line (0.04 LSB).
+About one count of the row difference is not explained by this yet.
+
+**Early fine trips saw VREF loaded by the bank.** In the same run column 4 of row 0 (level 8) read
+2 LSB high against the line. Its X crossed the threshold between counts 18 and 19, where VREF rose
+by 0.73 mV: until the lumped bank held at level 17 (count 18), every RAMP_C step pushed the bank's
+Ch charge into VREF, and VREF sat 0.6 to 1.0 mV low at the deciding edges. A fine trip taken before
+the last column holds compares X with that lower VREF. The reset conversions do not see it, because
+every column holds at level 1. The cure is the VREF follower's recovery (vref_decision_error,
+200 uV); it is not met yet.
 
 ## Benches
 
