@@ -30,7 +30,7 @@ Findings of the plan review
        auto-zero.
      - ``step`` (30 mismatch samples, level 16); ``convert16`` pairs 0.5 LSB either side of levels
        4, 9 and 16
-     - Open. ``step`` runs 30 fixed-seed samples from analog trip times: 1.21 LSB sigma over the 25 samples that converted in the CI run of commit 4d367a9, against 0.3, and 5 samples lost a trip or a hold. The comparators' coarse-phase offset left after auto-zero moves a column's boundary. In convert16 at tt the level-9 pair reads 531 and 530 for 527.5 and 528.5 LSB, a step of about 2 LSB.
+     - Open. ``step`` runs 30 fixed-seed samples from analog trip times: 1.21 LSB sigma over the 25 samples that converted in the CI run of commit c6aa2ab, against 0.3, and 5 samples lost a trip or a hold. The comparators' coarse-phase offset left after auto-zero moves a column's boundary. In convert16 at tt the level-9 pair reads 531 and 530 for 527.5 and 528.5 LSB, a step of about 2 LSB.
    * - 2
      - Staircase steps kick the live column line through Cc and Cx; the kicks build up to 5 to
        13 mV, so coarse decisions at high N come early beyond the C path's cover.
@@ -38,7 +38,7 @@ Findings of the plan review
      - The pixel is sampled onto P (S_col and Cs, bottom-plate sampling) before each conversion.
        Guard G = 4 for both paths.
      - ``convert8`` and ``convert16`` inputs 3, 6 and 10 mV above levels 9 and 16
-     - In the CI run of commit 4d367a9 the inputs above levels 9 and 16 convert at tt on both ranges (0.62 and 0.46 LSB). At ss_cold every reset conversion lost its trips and at ff_hot the inputs above level 16 read 1023, so the cover at those corners is not shown.
+     - In the CI run of commit c6aa2ab the inputs above levels 9 and 16 convert at tt on both ranges (0.28 and 0.97 LSB), and convert16's sixteen inputs read 0.85 LSB with no order error. At ss_cold the reset conversions lost their trips and at ff_hot the inputs above level 16 read 1023, so the cover at those corners is not shown.
    * - 3
      - While H tracks, Ch couples RAMP_C to VREF across the bank, so a column's code moves with
        the number of columns still tracking (about 3.5 LSB).
@@ -47,7 +47,7 @@ Findings of the plan review
        tracking. VREFC only feeds the compensating capacitors.
      - ``crosstalk``: convert8's inputs with column 0 and the bank dark, then at full scale; codes
        agree within 0.25 LSB
-     - Open. crosstalk runs inside ``signoff run`` and read 4 LSB at tt in the CI run of commit 4d367a9. VREF has its own follower now and is 0.2 mV off at the S_h openings (vref_hold_error).
+     - Open. crosstalk runs inside ``signoff run`` and read 2 LSB at tt in the CI run of commit c6aa2ab. VREF has its own follower now and is 0.23 mV off at the S_h openings (vref_hold_error).
    * - 4
      - Parasitics at H and X make k smaller than the capacitor ratio, so the fine span falls 3 %
        short (about 2 LSB at every boundary), and the MIM corner moves k.
@@ -62,7 +62,7 @@ Findings of the plan review
      - The preamps run wide in the coarse phase and narrow on HOLD; noise is estimated in the
        fine-phase state.
      - ``noise`` at 85 C; a transient showing that an input 6 mV below a level trips at that level
-     - The comparator narrows on HOLD. ``noise`` gives 475 uV at tt, 607 at ss_cold and 482 at ff_hot (limit 400), so the row is open. At ss_cold an input 3 mV (at X) above a level trips at that level in the column bench.
+     - The comparator narrows on HOLD. ``noise`` gives 473 uV at tt, 606 at ss_cold and 479 at ff_hot in the CI run of commit c6aa2ab (limit 400), so the row is open. At ss_cold an input 3 mV (at X) above a level trips at that level in the column bench.
    * - 6
      - The reset conversion's C trip sat near count 64 with the window closing at 72, so a missed
        reset C code leaves blind-zone signals without their reference.
@@ -70,7 +70,7 @@ Findings of the plan review
      - The auto-zero tap sits three quarters of a coarse step above level 0, so the reset's F
        trip lands near 16 and its C trip near 48.
      - ``convert8`` prints the reset's Y_F and Y_C (``reset_yf_min``, ``reset_yc_max``)
-     - The reset lands with its F trip at count 19 and its C trip at 51 in the column bench at every corner run, and at 26 and 57 in the channel at tt. In the CI run of commit 4d367a9 convert8 read them as 18 and 52 at tt on range A, 22 and 53 on range B, and 9 and 45 at ff_hot; at ss_cold the resets lost their trips.
+     - The reset lands with its F trip at count 19 and its C trip at 51 in the column bench at every corner run, and at 26 and 57 in the channel at tt. In the CI run of commit c6aa2ab convert8 read them as 18 and 52 at tt on range A, 22 and 54 on range B, and 10 and 46 at ff_hot on range A; at ss_cold and on range B at ff_hot resets lost their trips.
    * - 7
      - The CPU budget was spent by four benches before the others were counted.
      - minor
@@ -120,8 +120,8 @@ Cases of the second reading
        hold
      - Still open and listed (``case_r3_plate_crosstalk``). The plates still move at each column's
        own hold. The crosstalk deck holds column 4 about 1.6 cycles after the bank's plates switch;
-       in the CI run of commit 4d367a9 it read 63 and 62 with column 0 dark and full, and the row
-       read 4 LSB across the other columns. RAMP_F's own plate error is 0.001 LSB at tt.
+       in the CI run of commit c6aa2ab it read 62 with column 0 dark and full, and the row read 2 LSB across the
+       other columns. RAMP_F's own plate error is 0.001 LSB at tt.
    * - R4
      - A pixel beyond full scale never trips F in the coarse phase, so no code exists and a
        cleared register reads black.
@@ -131,7 +131,7 @@ Cases of the second reading
      - ``tests/test_logic.py`` (over-range cases of the column logic)
      - Fixed in the logic: over range outputs 1023 with the overrange flag (``tests/test_logic.py``).
        In transistors, convert8 on range B has column 4 at 1100 LSB, and ``range_b_overrange`` read
-       1 (1023 with the flag) at tt, ss_cold and ff_hot in the CI run of commit 4d367a9.
+       1 (1023 with the flag) at tt, ss_cold and ff_hot in the CI run of commit c6aa2ab.
    * - R5
      - The ripple rows try one starting phase per frequency, and the code shift depends on it.
      - moderate
@@ -185,10 +185,10 @@ are about timing, the shared lines' budgets and CPU.
      - A 76-cycle window with the code ready by cycle 79.
      - ``convert8`` on range B at every corner; ``conversion_max_us``
      - The sequencer and column logic run the 76-cycle window (``tests/test_logic.py``), and
-       convert16 reads conversion_max_us 0.776 at tt. In the CI run of commit 4d367a9, convert8
-       read 0.776 us at every corner on both ranges and 0.46 LSB on range B at tt. At ss_cold every
-       reset conversion lost its trips (the latch of finding 8) and at ff_hot the top inputs read
-       1023, so range B is shown at tt alone.
+       convert16 reads conversion_max_us 0.776 at tt. In the CI run of commit c6aa2ab, convert8
+       read 0.776 us at every corner on both ranges and 0.97 LSB on range B at tt. At ss_cold the
+       reset conversions lost their trips (the latch of finding 8) and on range B at ff_hot every
+       reset lost a trip, so range B is shown at tt alone.
    * - 11
      - The channel benches cost more CPU than the 60 minutes of CI allow.
      - serious
@@ -199,8 +199,8 @@ are about timing, the shared lines' budgets and CPU.
        reference. ``set xtrtol=7`` is adopted with ngspice's default reltol, after a channel stretch
        showed that reltol 3e-3 at trtol 7 made the fine trips chatter and convert16's codes were
        compared at both settings (doc/failures.md). Every locked row runs inside ``signoff run``.
-       The CI run of commit 4d367a9 took 62 minutes on 8 cores, with two other channel runs sharing
-       the machine for its first 40 minutes, so the 60-minute limit is not shown to be met.
+       The whole ``.ci/run`` of commit c6aa2ab took 50 minutes on a clean clone and an otherwise
+       idle 8-core machine, within the 60-minute limit but above the 30 aimed at.
    * - 12
      - VREF's kick moves F's threshold through Cq at the deciding edge, and a bank that follows
        column 0 is the worst case only when column 0 is the brightest.

@@ -33,10 +33,10 @@ interpolating TDC of that paper is later work.
 ## Results
 
 Every figure below is from the schematic (leaf cells with junction areas and estimated wire
-loads; no layout is drawn yet), simulated with `set xtrtol=7`. "sim" is `signoff sim
-signoff/larquant.toml BENCH --corner tt` on the circuit of this commit, and "CI 4d367a9" is the CI
-run of that earlier commit on a clean clone, whose circuit differs from this one in the integrator's
-reset switch, the bias of vbias_s and the replica gate capacitor (doc/failures.md).
+loads; no layout is drawn yet), simulated with `set xtrtol=7`. "CI c6aa2ab" is `.ci/run`
+(`signoff run signoff/larquant.toml`) on a clean clone of that commit, whose circuit is the one
+described here, and "sim" is `signoff sim signoff/larquant.toml BENCH --corner tt` on the same
+circuit. The convert16, ramp and comparator figures at tt are the same in both.
 
 | specification row | limit | result | run |
 |---|---|---|---|
@@ -51,17 +51,17 @@ reset switch, the bias of vbias_s and the replica gate capacitor (doc/failures.m
 | vref_hold_error, vref_decision_error (ramp) | 78, 200 uV | 230 and 694, unmet | ramp sim, tt |
 | ramp_f_linearity, ramp_f_plate_error (ramp) | 0.1 LSB | 0.017 and 0.001, met | ramp sim, tt |
 | ramp power (ramp.ramp_power_mw, reported) | about 80 mW | 127.5 | ramp sim, tt |
-| coarse_overdrive (comparator) | 1 mV | 0.94 (range A), 0.25 (range B), met at tt; no figure at ss_cold | CI 4d367a9 (same comparator) |
-| hold_margin, latch_resolution (comparator) | at least 1 ns, at most 2 ns | 2.14 and 0.69 at tt, met; no figure at ss_cold | CI 4d367a9 (same comparator) |
-| corner_linearity (convert8.error_max_lsb) | 1.5 LSB | 0.62 (range A) and 0.46 (range B) at tt, met; at ss_cold every reset conversion loses its trips; 59.6 and 304 at ff_hot, where the top inputs read 1023 | convert8, CI 4d367a9 |
-| corner_conversion_time (convert8.conversion_max_us) | 0.8 us | 0.776 at every corner on both ranges, met | convert8, CI 4d367a9 |
-| ripple_1mhz, ripple_10mhz (convert8, range A) | 1 LSB | 1 and 2 at tt, 3 and 2 at ff_hot; 909 at ss_cold | convert8, CI 4d367a9 |
-| range_b_overrange (convert8, range B) | 1 | 1 at every corner, met | convert8, CI 4d367a9 |
-| crosstalk (crosstalk.crosstalk_lsb) | 0.25 LSB | 4, unmet | crosstalk, CI 4d367a9, tt |
-| coarse_step_sigma (step.step_error_lsb) | 0.3 LSB sigma | 1.21 LSB sigma over the 25 of 30 samples that converted, unmet | step, CI 4d367a9, 30 samples at tt |
-| input_noise (noise.input_noise_uv) | 400 uV | 473, unmet | noise sim, tt, 85 C |
-| loop_stability (stability.pm_min_deg) | 60 deg | 62.4 (RAMP_C follower; the C·V·f loop reads 69.3 on range A and 63.0 on range B), met | stability sim, tt |
-| ramp_startup (startup.settle_us) | 2 us | 1.665, met at tt | startup sim, tt |
+| coarse_overdrive (comparator) | 1 mV | 0.94 (range A), 0.25 (range B), met at tt; no figure at ss_cold or ff_hot | comparator, CI c6aa2ab |
+| hold_margin, latch_resolution (comparator) | at least 1 ns, at most 2 ns | 2.14 and 0.69 at tt, met; no figure at ss_cold or ff_hot | comparator, CI c6aa2ab |
+| corner_linearity (convert8.error_max_lsb) | 1.5 LSB | 0.28 (range A) and 0.97 (range B) at tt, met; at ss_cold the reset conversions lose their trips; 59.7 on range A at ff_hot, where the top inputs read 1023, and no figure on range B, where every reset lost a trip | convert8, CI c6aa2ab |
+| corner_conversion_time (convert8.conversion_max_us) | 0.8 us | 0.776 at every corner on both ranges, met | convert8, CI c6aa2ab |
+| ripple_1mhz, ripple_10mhz (convert8, range A) | 1 LSB | 1 and 1 at tt, 2 and 1 at ff_hot; 909 at ss_cold, where the quiet row does not convert | convert8, CI c6aa2ab |
+| range_b_overrange (convert8, range B) | 1 | 1 at every corner, met | convert8, CI c6aa2ab |
+| crosstalk (crosstalk.crosstalk_lsb) | 0.25 LSB | 2, unmet | crosstalk, CI c6aa2ab, tt |
+| coarse_step_sigma (step.step_error_lsb) | 0.3 LSB sigma | 1.21 LSB sigma over the 25 of 30 samples that converted, unmet | step, CI c6aa2ab, 30 samples at tt |
+| input_noise (noise.input_noise_uv) | 400 uV | 473 (tt), 606 (ss_cold), 479 (ff_hot), unmet | noise, CI c6aa2ab, 85 C |
+| loop_stability (stability.pm_min_deg) | 60 deg | 62.4 (tt, RAMP_C follower; the C·V·f loop reads 69.3 on range A and 63.0 on range B), 64.9 (ss_cold), 60.6 (ff_hot), met | stability, CI c6aa2ab |
+| ramp_startup (startup.settle_us) | 2 us | 1.665 (tt), 1.34 (ff_hot), met; 2.027 (ss_cold), unmet | startup, CI c6aa2ab |
 | model rows, logic bench, reset test and flow | | not built | |
 
 Unmet rows and every part not yet built are listed with their reasons in `signoff/pending`, which CI
@@ -117,23 +117,24 @@ benches against the locked limits of the specification. Its last line is the ver
 
 ## Bench CPU
 
-Wall time of each run in the CI run of commit 4d367a9 on 8 cores, one thread a run, with `set
-xtrtol=7`. Each channel run shared the machine with seven to nine others, which slows it by up to
-about 1.5 times against a run alone.
+Wall time of each run on 8 cores, one thread a run, with `set xtrtol=7`. Each channel run shared
+the machine with seven to nine others, which slows it by up to about 1.5 times against a run alone.
+The channel benches' times are from the CI run of commit c6aa2ab; the others print no elapsed time
+in their logs, and their times are from the CI run of commit 4d367a9, whose benches were the same
+length.
 
 | bench | simulated | time a run |
 |---|---|---|
-| convert16 | 100 ns warm-up and two rows of 219 cycles, 4.7 us | 2502 s at tt |
-| convert8 | range A 6.9 us, range B 2.5 us | range A 3185 to 3344 s, range B 1282 to 1404 s, a corner |
-| crosstalk | 4.7 us | 1779 s at tt |
+| convert16 | 100 ns warm-up and two rows of 219 cycles, 4.7 us | 1759 s at tt |
+| convert8 | range A 6.9 us, range B 2.5 us | range A 2474 to 2600 s, range B 848 to 903 s, a corner |
+| crosstalk | 4.7 us | 1761 s at tt |
 | step | 2.2 us, two columns and bench ramps, per sample | 122 to 199 s (30 samples at tt) |
 | ramp | 3.1 us, one conversion into the 256-column bank, then each level held | 825 to 855 s a corner |
 | comparator | threshold searches and the latch probe, one column | 314 to 361 s a corner |
 | startup | 3 us from power-up | 341 to 357 s a corner |
 | noise, stability | .noise and .ac | seconds |
 
-That CI run took 62 minutes (signoff run 3725 s), with two convert16 runs of another check sharing
-the cores for its first 40 minutes. The next CI run, of commit 2b372b0 on an otherwise idle machine,
-took 56 minutes, within the 60 allowed but above the 30 aimed at. The range A runs of convert8 set the
-critical path, and crosstalk only starts once convert8 and the step samples free a core (cpu_budget
-in signoff/pending).
+The whole `.ci/run` of commit c6aa2ab on a clean clone took 50 minutes on an otherwise idle
+machine (signoff run 49 minutes), within the 60 allowed but above the 30 aimed at. The range A runs
+of convert8 set the critical path, and crosstalk only starts once convert8 and the step samples free
+a core (cpu_budget in signoff/pending).

@@ -288,7 +288,9 @@ switch (2 um) discharged the 44 pF integrating capacitor with a 60 ns time const
 started where the gap left it and CDS kept the 0.9 mV difference between reset and signal. The
 switch is 8 um now. In a bench of the C·V·f reference and the integrator alone at tt, every ramp
 then starts within 5 uV of the others, and count 0 sits 50 to 65 uV below the line (0.04 LSB).
-About one count of the row difference is not explained by this yet.
+With that switch alone changed, convert16 at tt read 0.87 LSB and no order error (2.07
+and 1 before); row 0's resets then read 44 and row 1's 45, so about one count of the row difference
+is not explained yet.
 
 **Early fine trips saw VREF loaded by the bank.** In the same run column 4 of row 0 (level 8) read
 2 LSB high against the line. Its X crossed the threshold between counts 18 and 19, where VREF rose
