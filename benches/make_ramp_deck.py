@@ -8,9 +8,11 @@
 import argparse
 from pathlib import Path
 
-# Conversion start (count 0); the staircase sits at the tap for 150 cycles before it while
-# the ramp generator starts.
-CONVERSION_NS = 1545
+# Conversion start (count 0); the staircase sits at the tap for 80 cycles before it while
+# the ramp generator starts. At 300 ns the C.V.f loop had not settled (RAMP_F's span 4 % long);
+# at 845 ns the RAMP_C and VREF figures at tt matched those of a 1545 ns start within 0.1 uV
+# and the fine ramp's within 5e-3 LSB.
+CONVERSION_NS = 845
 TAP_LEVEL = 31
 TOP_LEVEL = 17
 CYCLE = 10
@@ -176,7 +178,7 @@ def deck(start=CONVERSION_NS, stop=None, save=()):
               "rddr vddr_s vddr 0.05", "iref vdda iref 10u", "",
               "* 100 MHz clock, low 6 ns from each falling edge at 5 ns + k * 10 ns",
               "vclk clk_s 0 pulse({vdd} 0 5n 0.1n 0.1n 5.9n 10n)", "rclk clk_s clk 50", "",
-              "* sequencer outputs: the tap for 150 cycles, level 0 for 4, the conversion from cycle 154,",
+              "* sequencer outputs: the tap for 80 cycles, level 0 for 4, the conversion from cycle 84,",
               "* then 17 to 0 and 0 to the tap as after a conversion, then each level held for 4 cycles",
               "* The bus codes follow rtl/sequencer.sv: each bus moves to the next level of its parity",
               "* once the other bus has taken over."]

@@ -350,6 +350,13 @@ exactly. The setting is kept because the whole CI run cannot finish within 60 mi
 and both rows are unmet at both settings; the agreement is to be checked again once the
 coarse-boundary step is fixed.
 
+**A larger largest step moved two codes.** To cut the channel decks' CPU, convert16 ran at tt with
+its largest step raised from 1 ns to 2 ns (`.tran 1n STOP 0 2n`), on commit 74cd256. The codes were
+210 531 980 7 448 716 906 1020 / 211 531 981 101 336 645 804 988 against 210 530 980 6 448 716 906
+1020 / 211 531 981 101 336 645 804 988 at 1 ns, so error_max_lsb rose from 0.85 to 1.09 and failed
+its row. The run took 1891 s of analysis with five to seven other runs on the machine, against 1759
+s for the 1 ns deck in CI, so no saving was seen either. The decks keep 1 ns.
+
 **Range B inputs 1000 times too small.** The deck generator wrote the range B LSB as 0.4m/1024
 instead of 0.4/1024, so every range B input sat near zero. Fixed in benches/make_decks.py.
 
