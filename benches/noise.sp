@@ -93,7 +93,8 @@ hload_sense load_sense 0 vload_drain 1
 * so their noise at the taps is not in this estimate.
 vtap_c tap_c 0 'l0 + 8*dvc' ac 0
 vtap_r tap_r 0 {vref_level} ac 0
-xfollower_c tap_c ramp_c_r vbias_c vddr 0 miller_follower
+vcopy copy_c 0 'l0 + 8*dvc + 0.05'
+xfollower_c tap_c ramp_c_r copy_c vbias_c vddr 0 miller_follower_ramp_c
 xfollower_r tap_r vref_r vbias_r vddr 0 miller_follower_vref
 vbank_hold bank_hold 0 0
 vbank_az bank_az 0 0

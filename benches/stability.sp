@@ -32,7 +32,9 @@ ivx 0 xbias.vxd dc 0 ac 1u
 
 * RAMP_C at level 17, into 256 tracking hold switches and 50 pF
 vinc inc 0 dc 1.35 ac 1
-xfc inc ramp_c vbias_c vddr 0 miller_follower
+* the output current copy into the cascode's source, held 50 mV above RAMP_C
+vcopy copy 0 1.4
+xfc inc ramp_c copy vbias_c vddr 0 miller_follower_ramp_c
 xshn ramp_c vdda h 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=256
 xshp ramp_c 0 h vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=256
 * hold nodes of the bank

@@ -8,10 +8,12 @@ from pathlib import Path
 # 50 ohm string at 500 uA sagged by 1 to 2 mV over a conversion.
 W_UNIT, L_UNIT = 80, 1.815
 # The reference string is ten times the resistance at 200 uA, so its taps sit at the
-# same fractions of the top.
-W_REFERENCE = 8
-# top follower and its replica diode, 2 mA and 200 uA at the same current density
-W_FOLLOWER, W_DIODE = 800, 80
+# same fractions of the top. Five such strings run in parallel at 1 mA, because VREFC's
+# switch kicks the string at the auto-zero release and the kick then dies in about 15 ns
+# instead of 70.
+W_REFERENCE, REFERENCE_COPIES = 8, 5
+# top follower and its replica diode, 2 mA and 1 mA at the same current density
+W_FOLLOWER, W_DIODE = 800, 400
 # Half and quarter units are wider pieces; their lengths match the unit's head and body
 # resistance at nominal, so the split units add no level error.
 L_HALF, L_QUARTER = 1.811, 1.809
@@ -19,10 +21,12 @@ L_HALF, L_QUARTER = 1.811, 1.809
 L_DELAY, W_DELAY = 1.5, 4
 # bus code delay, about 2.5 ns, so the idle bus moves only once the select is done
 L_LATE, W_LATE = 10, 7
-# Three times wider switches settled no faster, because their own diffusion loads the
-# buses, and they kicked RAMP_C by up to 1 mV against a step: 8 and 4 um are kept.
+# Three times wider select switches settled no faster, because their own diffusion loads
+# the buses, and they kicked RAMP_C by up to 1 mV against a step.
 W_SELECT = 8
-W_TAPSW = 4
+# 8 um tap and 16 um row switches: at 4 and 8 um they were 1.7 of the 2.3 kohm between the
+# top tap and the follower input, whose input pair returns charge through them.
+W_TAPSW = 8
 def mos(name, d, g, s, b, typ, w, l, nf=1):
     a = 0.29 * w; p = 2 * (w + 0.29)
     t = {"n": "sky130_fd_pr__nfet_g5v0d10v5", "p": "sky130_fd_pr__pfet_g5v0d10v5", "native": "sky130_fd_pr__nfet_05v0_nvt"}[typ]
@@ -141,19 +145,37 @@ w("* The select waits for a fixed RC so that RAMP_C holds still for 1 ns after t
 w("* change, while the deciding column's S_h opens.")
 w(f"xds0 s0 r_n r vddr vssr staircase_dac_delay length={L_DELAY:g} side={W_DELAY:g}")
 w("")
-w("* select drivers, make before break")
+w("* select drivers, make before break on the way up")
 w("* Each switch turns on through a strong device and off through a weak one, so both buses")
 w("* drive the follower input for a moment and it only ever moves towards the new level.")
-for p, g in (("o", "r"), ("e", "r_n")):
-    w(mos(f"mn{p}1", f"sel_{p}", g, "vssr", "vssr", "n", 0.5, 1))
-    w(mos(f"mn{p}2", f"sel_{p}", g, "vddr", "vddr", "p", 1.5, 0.5))
-    w(mos(f"mp{p}1", f"sel_{p}_n", f"sel_{p}", "vssr", "vssr", "n", 3, 0.5))
-    w(mos(f"mp{p}2", f"sel_{p}_n", f"sel_{p}", "vddr", "vddr", "p", 1, 1))
+w("* The gated devices sit next to the select lines and the r and r_n devices next to the")
+w("* rails, so the edges of r and r_n don't reach the switch gates early.")
+w(mos("mno1", "sel_o", "r", "vssr", "vssr", "n", 0.5, 1))
+w(mos("mno2", "sel_o", "r", "vddr", "vddr", "p", 1.5, 0.5))
+w(mos("mne1", "sel_e", "r_n", "vssr", "vssr", "n", 0.5, 1))
+w(mos("mne2", "sel_e", "down", "sel_e_m", "vddr", "p", 4, 0.5))
+w(mos("mne3", "sel_e_m", "r_n", "vddr", "vddr", "p", 4, 0.5))
 w("")
-w("* bus select switches, complementary so that their gate charge cancels")
+w("* break before make on the way down")
+w("* Every step down lands on level 0 of the even bus, where a switch that turns on kicks the")
+w("* follower input up by 5 to 10 mV before it conducts. For these steps the odd switch is cut")
+w("* off first, and the even one turns on once sel_o is below about 1 V.")
+w("xdown e1 e2 e3 e4 down vddr vssr staircase_dac_nor4")
+w(mos("mno3", "sel_o", "down", "sel_o_m", "vssr", "n", 1, 0.5))
+w(mos("mno4", "sel_o_m", "r", "vssr", "vssr", "n", 1, 0.5))
+w("* low threshold: long, narrow pull-down")
+w(mos("mk1", "odd_off", "sel_o", "vssr", "vssr", "n", 0.42, 2))
+w(mos("mk2", "odd_off", "sel_o", "vddr", "vddr", "p", 1, 0.5))
+w(mos("mk3", "odd_off_n", "odd_off", "vssr", "vssr", "n", 2, 0.5))
+w(mos("mk4", "odd_off_n", "odd_off", "vddr", "vddr", "p", 4, 0.5))
+w(mos("mne4", "sel_e", "odd_off_n", "sel_e_wait", "vddr", "p", 3, 0.5))
+w(mos("mne5", "sel_e_wait", "r_n", "vddr", "vddr", "p", 3, 0.5))
+w("")
+w("* bus select switches")
+w("* NMOS only: a PMOS half has tens of kohm at the top level, and its gate edge kicked the")
+w("* follower input against the step by up to 6 mV above 1 V.")
 for p in "eo":
     w(mos(f"ms{p}1", "out", f"sel_{p}", f"bus_{p}", "vssr", "n", W_SELECT, 0.5, 2))
-    w(mos(f"ms{p}2", "out", f"sel_{p}_n", f"bus_{p}", "vddr", "p", W_SELECT, 0.5, 2))
 w("")
 w("* estimated wire loads")
 for i, wire in enumerate(("out", "bus_e", "bus_o"), 1):
@@ -182,34 +204,36 @@ w("* so the top follows the reference top and the full scale still follows res_h
 w(mos("nd", "feed", "feed", "rtop", "vssr", "native", W_DIODE, 1, W_DIODE // 10))
 w(mos("nf", "vddr", "feed", "top", "vssr", "native", W_FOLLOWER, 1, W_FOLLOWER // 10))
 w("* The pass device's gate capacitance carries every kick on the top into the replica,")
-w("* whose own string takes tens of ns to recover, so its gate is held by a capacitor.")
-w("* 10 pF, because it charges through the 6.75 kohm reference string at power-up, and with")
-w("* 20 pF VREF took about 2 us to come within 78 uV.")
+w("* whose own string takes about 15 ns to recover, so its gate is held by a capacitor.")
+w("* 10 pF, because it charges through the reference string at power-up.")
 w("xcg feed vssr sky130_fd_pr__cap_mim_m3_1 w=71 l=71")
 w("* top decoupling, for the edges faster than the follower")
 w("xct top vssr sky130_fd_pr__cap_mim_m3_1 w=100 l=100")
 w("")
 
-def string(prefix, top, width, quarters=(), halves=()):
+def string(prefix, top, width, quarters=(), halves=(), copies=1):
     for i in range(54):
         a, b = node(i, prefix, top), node(i + 1, prefix, top)
         if i in quarters:
             q = [a, f"{prefix}{i}q", f"{prefix}{i}h", f"{prefix}{i}t", b]
-            for k in range(4):
-                w(f"xr{prefix}{i}{'abcd'[k]} {q[k]} {q[k+1]} vssr sky130_fd_pr__res_high_po w={4*width} l={L_QUARTER}")
+            pieces = [(f"{i}{'abcd'[k]}", q[k], q[k + 1], 4 * width, L_QUARTER) for k in range(4)]
         elif i in halves:
-            for k, (c, d) in enumerate(((a, f"{prefix}{i}h"), (f"{prefix}{i}h", b))):
-                w(f"xr{prefix}{i}{'ab'[k]} {c} {d} vssr sky130_fd_pr__res_high_po w={2*width} l={L_HALF}")
+            h = f"{prefix}{i}h"
+            pieces = [(f"{i}a", a, h, 2 * width, L_HALF), (f"{i}b", h, b, 2 * width, L_HALF)]
         else:
-            w(f"xr{prefix}{i} {a} {b} vssr sky130_fd_pr__res_high_po w={width} l={L_UNIT}")
+            pieces = [(f"{i}", a, b, width, L_UNIT)]
+        for name, c, d, wide, long in pieces:
+            for copy in range(copies):
+                suffix = f"_{copy}" if copies > 1 else ""
+                w(f"xr{prefix}{name}{suffix} {c} {d} vssr sky130_fd_pr__res_high_po w={wide} l={long}")
 
 w("* string, 12.5 ohm units at 2 mA")
 w("* Auto-zero taps: three quarters of unit 20 for range B, half of unit 21 for range A.")
 string("u", "top", W_UNIT, quarters=(20,), halves=(21,))
 w("")
-w("* reference string for VREF and VREFC, 125 ohm units at 200 uA")
+w("* reference string for VREF and VREFC, five parallel 125 ohm units at 1 mA")
 w("* Nothing switches on it during a conversion. VREFC of range B: half of unit 23.")
-string("r", "rtop", W_REFERENCE, halves=(23,))
+string("r", "rtop", W_REFERENCE, halves=(23,), copies=REFERENCE_COPIES)
 w(".ends staircase_dac")
 text = "\n".join(out) + "\n"
 if __name__ == "__main__":

@@ -103,60 +103,60 @@ xreb4 e4_n e3 e2 rb_n row_eb4 vddr vssr staircase_dac_nor4
 * charge from the string when a code bit moves.
 xiea0 row_ea0 row_ea0 row_ea0_n vddr vssr staircase_dac_nor2
 xgea0 row_ea0_n e1 tap_ea0 vddr vssr staircase_dac_nor2
-xmtea0 bus_ea0 tap_ea0 u20 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtea0 bus_ea0 tap_ea0 u20 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xgea2 row_ea0_n e1_n tap_ea2 vddr vssr staircase_dac_nor2
-xmtea2 bus_ea0 tap_ea2 u24 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrea0 bus_e row_ea0 bus_ea0 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtea2 bus_ea0 tap_ea2 u24 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrea0 bus_e row_ea0 bus_ea0 vssr sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xiea1 row_ea1 row_ea1 row_ea1_n vddr vssr staircase_dac_nor2
 xgea4 row_ea1_n e1 tap_ea4 vddr vssr staircase_dac_nor2
-xmtea4 bus_ea1 tap_ea4 u28 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtea4 bus_ea1 tap_ea4 u28 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xgea6 row_ea1_n e1_n tap_ea6 vddr vssr staircase_dac_nor2
-xmtea6 bus_ea1 tap_ea6 u32 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrea1 bus_e row_ea1 bus_ea1 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtea6 bus_ea1 tap_ea6 u32 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrea1 bus_e row_ea1 bus_ea1 vssr sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xiea2 row_ea2 row_ea2 row_ea2_n vddr vssr staircase_dac_nor2
 xgea8 row_ea2_n e1 tap_ea8 vddr vssr staircase_dac_nor2
-xmtea8 bus_ea2 tap_ea8 u36 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtea8 bus_ea2 tap_ea8 u36 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xgea10 row_ea2_n e1_n tap_ea10 vddr vssr staircase_dac_nor2
-xmtea10 bus_ea2 tap_ea10 u40 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrea2 bus_e row_ea2 bus_ea2 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtea10 bus_ea2 tap_ea10 u40 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrea2 bus_e row_ea2 bus_ea2 vssr sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xiea3 row_ea3 row_ea3 row_ea3_n vddr vssr staircase_dac_nor2
 xgea12 row_ea3_n e1 tap_ea12 vddr vssr staircase_dac_nor2
-xmtea12 bus_ea3 tap_ea12 u44 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtea12 bus_ea3 tap_ea12 u44 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xgea14 row_ea3_n e1_n tap_ea14 vddr vssr staircase_dac_nor2
-xmtea14 bus_ea3 tap_ea14 u48 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrea3 bus_e row_ea3 bus_ea3 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtea14 bus_ea3 tap_ea14 u48 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrea3 bus_e row_ea3 bus_ea3 vssr sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xiea4 row_ea4 row_ea4 row_ea4_n vddr vssr staircase_dac_nor2
 xgea16 row_ea4_n e1 tap_ea16 vddr vssr staircase_dac_nor2
-xmtea16 bus_ea4 tap_ea16 u52 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrea4 bus_e row_ea4 bus_ea4 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtea16 bus_ea4 tap_ea16 u52 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrea4 bus_e row_ea4 bus_ea4 vssr sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xieb0 row_eb0 row_eb0 row_eb0_n vddr vssr staircase_dac_nor2
 xgeb0 row_eb0_n e1 tap_eb0 vddr vssr staircase_dac_nor2
-xmteb0 bus_eb0 tap_eb0 u20 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmteb0 bus_eb0 tap_eb0 u20 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xgeb2 row_eb0_n e1_n tap_eb2 vddr vssr staircase_dac_nor2
-xmteb2 bus_eb0 tap_eb2 u22 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmreb0 bus_e row_eb0 bus_eb0 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmteb2 bus_eb0 tap_eb2 u22 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmreb0 bus_e row_eb0 bus_eb0 vssr sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xieb1 row_eb1 row_eb1 row_eb1_n vddr vssr staircase_dac_nor2
 xgeb4 row_eb1_n e1 tap_eb4 vddr vssr staircase_dac_nor2
-xmteb4 bus_eb1 tap_eb4 u24 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmteb4 bus_eb1 tap_eb4 u24 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xgeb6 row_eb1_n e1_n tap_eb6 vddr vssr staircase_dac_nor2
-xmteb6 bus_eb1 tap_eb6 u26 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmreb1 bus_e row_eb1 bus_eb1 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmteb6 bus_eb1 tap_eb6 u26 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmreb1 bus_e row_eb1 bus_eb1 vssr sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xieb2 row_eb2 row_eb2 row_eb2_n vddr vssr staircase_dac_nor2
 xgeb8 row_eb2_n e1 tap_eb8 vddr vssr staircase_dac_nor2
-xmteb8 bus_eb2 tap_eb8 u28 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmteb8 bus_eb2 tap_eb8 u28 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xgeb10 row_eb2_n e1_n tap_eb10 vddr vssr staircase_dac_nor2
-xmteb10 bus_eb2 tap_eb10 u30 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmreb2 bus_e row_eb2 bus_eb2 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmteb10 bus_eb2 tap_eb10 u30 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmreb2 bus_e row_eb2 bus_eb2 vssr sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xieb3 row_eb3 row_eb3 row_eb3_n vddr vssr staircase_dac_nor2
 xgeb12 row_eb3_n e1 tap_eb12 vddr vssr staircase_dac_nor2
-xmteb12 bus_eb3 tap_eb12 u32 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmteb12 bus_eb3 tap_eb12 u32 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xgeb14 row_eb3_n e1_n tap_eb14 vddr vssr staircase_dac_nor2
-xmteb14 bus_eb3 tap_eb14 u34 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmreb3 bus_e row_eb3 bus_eb3 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmteb14 bus_eb3 tap_eb14 u34 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmreb3 bus_e row_eb3 bus_eb3 vssr sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xieb4 row_eb4 row_eb4 row_eb4_n vddr vssr staircase_dac_nor2
 xgeb16 row_eb4_n e1 tap_eb16 vddr vssr staircase_dac_nor2
-xmteb16 bus_eb4 tap_eb16 u36 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmreb4 bus_e row_eb4 bus_eb4 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmteb16 bus_eb4 tap_eb16 u36 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmreb4 bus_e row_eb4 bus_eb4 vssr sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * odd bus row lines, code bits 4 to 2 and range
 xroa0 o4 o3 o2 rb row_oa0 vddr vssr staircase_dac_nor4
@@ -177,91 +177,105 @@ xrob7 o4_n o3_n o2_n rb_n row_ob7 vddr vssr staircase_dac_nor4
 * charge from the string when a code bit moves.
 xioa0 row_oa0 row_oa0 row_oa0_n vddr vssr staircase_dac_nor2
 xgoa1 row_oa0_n o1 tap_oa1 vddr vssr staircase_dac_nor2
-xmtoa1 bus_oa0 tap_oa1 u22 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtoa1 bus_oa0 tap_oa1 u22 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xgoa3 row_oa0_n o1_n tap_oa3 vddr vssr staircase_dac_nor2
-xmtoa3 bus_oa0 tap_oa3 u26 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmroa0 bus_o row_oa0 bus_oa0 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtoa3 bus_oa0 tap_oa3 u26 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmroa0 bus_o row_oa0 bus_oa0 vssr sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xioa1 row_oa1 row_oa1 row_oa1_n vddr vssr staircase_dac_nor2
 xgoa5 row_oa1_n o1 tap_oa5 vddr vssr staircase_dac_nor2
-xmtoa5 bus_oa1 tap_oa5 u30 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtoa5 bus_oa1 tap_oa5 u30 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xgoa7 row_oa1_n o1_n tap_oa7 vddr vssr staircase_dac_nor2
-xmtoa7 bus_oa1 tap_oa7 u34 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmroa1 bus_o row_oa1 bus_oa1 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtoa7 bus_oa1 tap_oa7 u34 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmroa1 bus_o row_oa1 bus_oa1 vssr sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xioa2 row_oa2 row_oa2 row_oa2_n vddr vssr staircase_dac_nor2
 xgoa9 row_oa2_n o1 tap_oa9 vddr vssr staircase_dac_nor2
-xmtoa9 bus_oa2 tap_oa9 u38 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtoa9 bus_oa2 tap_oa9 u38 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xgoa11 row_oa2_n o1_n tap_oa11 vddr vssr staircase_dac_nor2
-xmtoa11 bus_oa2 tap_oa11 u42 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmroa2 bus_o row_oa2 bus_oa2 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtoa11 bus_oa2 tap_oa11 u42 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmroa2 bus_o row_oa2 bus_oa2 vssr sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xioa3 row_oa3 row_oa3 row_oa3_n vddr vssr staircase_dac_nor2
 xgoa13 row_oa3_n o1 tap_oa13 vddr vssr staircase_dac_nor2
-xmtoa13 bus_oa3 tap_oa13 u46 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtoa13 bus_oa3 tap_oa13 u46 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xgoa15 row_oa3_n o1_n tap_oa15 vddr vssr staircase_dac_nor2
-xmtoa15 bus_oa3 tap_oa15 u50 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmroa3 bus_o row_oa3 bus_oa3 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtoa15 bus_oa3 tap_oa15 u50 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmroa3 bus_o row_oa3 bus_oa3 vssr sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xioa4 row_oa4 row_oa4 row_oa4_n vddr vssr staircase_dac_nor2
 xgoa17 row_oa4_n o1 tap_oa17 vddr vssr staircase_dac_nor2
-xmtoa17 bus_oa4 tap_oa17 top vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmroa4 bus_o row_oa4 bus_oa4 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtoa17 bus_oa4 tap_oa17 top vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmroa4 bus_o row_oa4 bus_oa4 vssr sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xioa7 row_oa7 row_oa7 row_oa7_n vddr vssr staircase_dac_nor2
 xgoa31 row_oa7_n o1_n tap_oa31 vddr vssr staircase_dac_nor2
-xmtoa31 bus_oa7 tap_oa31 u21h vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmroa7 bus_o row_oa7 bus_oa7 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtoa31 bus_oa7 tap_oa31 u21h vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmroa7 bus_o row_oa7 bus_oa7 vssr sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xiob0 row_ob0 row_ob0 row_ob0_n vddr vssr staircase_dac_nor2
 xgob1 row_ob0_n o1 tap_ob1 vddr vssr staircase_dac_nor2
-xmtob1 bus_ob0 tap_ob1 u21 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtob1 bus_ob0 tap_ob1 u21 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xgob3 row_ob0_n o1_n tap_ob3 vddr vssr staircase_dac_nor2
-xmtob3 bus_ob0 tap_ob3 u23 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrob0 bus_o row_ob0 bus_ob0 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtob3 bus_ob0 tap_ob3 u23 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrob0 bus_o row_ob0 bus_ob0 vssr sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xiob1 row_ob1 row_ob1 row_ob1_n vddr vssr staircase_dac_nor2
 xgob5 row_ob1_n o1 tap_ob5 vddr vssr staircase_dac_nor2
-xmtob5 bus_ob1 tap_ob5 u25 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtob5 bus_ob1 tap_ob5 u25 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xgob7 row_ob1_n o1_n tap_ob7 vddr vssr staircase_dac_nor2
-xmtob7 bus_ob1 tap_ob7 u27 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrob1 bus_o row_ob1 bus_ob1 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtob7 bus_ob1 tap_ob7 u27 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrob1 bus_o row_ob1 bus_ob1 vssr sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xiob2 row_ob2 row_ob2 row_ob2_n vddr vssr staircase_dac_nor2
 xgob9 row_ob2_n o1 tap_ob9 vddr vssr staircase_dac_nor2
-xmtob9 bus_ob2 tap_ob9 u29 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtob9 bus_ob2 tap_ob9 u29 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xgob11 row_ob2_n o1_n tap_ob11 vddr vssr staircase_dac_nor2
-xmtob11 bus_ob2 tap_ob11 u31 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrob2 bus_o row_ob2 bus_ob2 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtob11 bus_ob2 tap_ob11 u31 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrob2 bus_o row_ob2 bus_ob2 vssr sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xiob3 row_ob3 row_ob3 row_ob3_n vddr vssr staircase_dac_nor2
 xgob13 row_ob3_n o1 tap_ob13 vddr vssr staircase_dac_nor2
-xmtob13 bus_ob3 tap_ob13 u33 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmtob13 bus_ob3 tap_ob13 u33 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xgob15 row_ob3_n o1_n tap_ob15 vddr vssr staircase_dac_nor2
-xmtob15 bus_ob3 tap_ob15 u35 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrob3 bus_o row_ob3 bus_ob3 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtob15 bus_ob3 tap_ob15 u35 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrob3 bus_o row_ob3 bus_ob3 vssr sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xiob4 row_ob4 row_ob4 row_ob4_n vddr vssr staircase_dac_nor2
 xgob17 row_ob4_n o1 tap_ob17 vddr vssr staircase_dac_nor2
-xmtob17 bus_ob4 tap_ob17 u37 vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrob4 bus_o row_ob4 bus_ob4 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtob17 bus_ob4 tap_ob17 u37 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrob4 bus_o row_ob4 bus_ob4 vssr sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xiob7 row_ob7 row_ob7 row_ob7_n vddr vssr staircase_dac_nor2
 xgob31 row_ob7_n o1_n tap_ob31 vddr vssr staircase_dac_nor2
-xmtob31 bus_ob7 tap_ob31 u20t vssr sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrob7 bus_o row_ob7 bus_ob7 vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmtob31 bus_ob7 tap_ob31 u20t vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrob7 bus_o row_ob7 bus_ob7 vssr sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * bus select delay
 * The select waits for a fixed RC so that RAMP_C holds still for 1 ns after the level
 * change, while the deciding column's S_h opens.
 xds0 s0 r_n r vddr vssr staircase_dac_delay length=1.5 side=4
 
-* select drivers, make before break
+* select drivers, make before break on the way up
 * Each switch turns on through a strong device and off through a weak one, so both buses
 * drive the follower input for a moment and it only ever moves towards the new level.
+* The gated devices sit next to the select lines and the r and r_n devices next to the
+* rails, so the edges of r and r_n don't reach the switch gates early.
 xmno1 sel_o r vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmno2 sel_o r vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpo1 sel_o_n sel_o vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmpo2 sel_o_n sel_o vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmne1 sel_e r_n vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmne2 sel_e r_n vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xmpe1 sel_e_n sel_e vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmpe2 sel_e_n sel_e vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmne2 sel_e down sel_e_m vddr sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmne3 sel_e_m r_n vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* bus select switches, complementary so that their gate charge cancels
+* break before make on the way down
+* Every step down lands on level 0 of the even bus, where a switch that turns on kicks the
+* follower input up by 5 to 10 mV before it conducts. For these steps the odd switch is cut
+* off first, and the even one turns on once sel_o is below about 1 V.
+xdown e1 e2 e3 e4 down vddr vssr staircase_dac_nor4
+xmno3 sel_o down sel_o_m vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmno4 sel_o_m r vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* low threshold: long, narrow pull-down
+xmk1 odd_off sel_o vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmk2 odd_off sel_o vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmk3 odd_off_n odd_off vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmk4 odd_off_n odd_off vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmne4 sel_e odd_off_n sel_e_wait vddr sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmne5 sel_e_wait r_n vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* bus select switches
+* NMOS only: a PMOS half has tens of kohm at the top level, and its gate edge kicked the
+* follower input against the step by up to 6 mV above 1 V.
 xmse1 out sel_e bus_e vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmse2 out sel_e_n bus_e vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmso1 out sel_o bus_o vssr sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmso2 out sel_o_n bus_o vddr sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * estimated wire loads
 cw1 out vssr 20f
@@ -289,12 +303,11 @@ xcf vref vssr sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 * holds the top at about 50 ohm, and without tap capacitors nothing on the string keeps a
 * disturbance beyond a nanosecond. The replica diode carries the reference string's current,
 * so the top follows the reference top and the full scale still follows res_high_po.
-xnd feed feed rtop vssr sky130_fd_pr__nfet_05v0_nvt w=80 l=1 nf=8 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xnd feed feed rtop vssr sky130_fd_pr__nfet_05v0_nvt w=400 l=1 nf=40 ad=116 as=116 pd=800.6 ps=800.6
 xnf vddr feed top vssr sky130_fd_pr__nfet_05v0_nvt w=800 l=1 nf=80 ad=232 as=232 pd=1601 ps=1601
 * The pass device's gate capacitance carries every kick on the top into the replica,
-* whose own string takes tens of ns to recover, so its gate is held by a capacitor.
-* 10 pF, because it charges through the 6.75 kohm reference string at power-up, and with
-* 20 pF VREF took about 2 us to come within 78 uV.
+* whose own string takes about 15 ns to recover, so its gate is held by a capacitor.
+* 10 pF, because it charges through the reference string at power-up.
 xcg feed vssr sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 * top decoupling, for the edges faster than the follower
 xct top vssr sky130_fd_pr__cap_mim_m3_1 w=100 l=100
@@ -360,61 +373,281 @@ xru51 u51 u52 vssr sky130_fd_pr__res_high_po w=80 l=1.815
 xru52 u52 u53 vssr sky130_fd_pr__res_high_po w=80 l=1.815
 xru53 u53 top vssr sky130_fd_pr__res_high_po w=80 l=1.815
 
-* reference string for VREF and VREFC, 125 ohm units at 200 uA
+* reference string for VREF and VREFC, five parallel 125 ohm units at 1 mA
 * Nothing switches on it during a conversion. VREFC of range B: half of unit 23.
-xrr0 vssr r1 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr1 r1 r2 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr2 r2 r3 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr3 r3 r4 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr4 r4 r5 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr5 r5 r6 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr6 r6 r7 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr7 r7 r8 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr8 r8 r9 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr9 r9 r10 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr10 r10 r11 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr11 r11 r12 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr12 r12 r13 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr13 r13 r14 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr14 r14 r15 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr15 r15 r16 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr16 r16 r17 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr17 r17 r18 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr18 r18 r19 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr19 r19 r20 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr20 r20 r21 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr21 r21 r22 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr22 r22 r23 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr23a r23 r23h vssr sky130_fd_pr__res_high_po w=16 l=1.811
-xrr23b r23h r24 vssr sky130_fd_pr__res_high_po w=16 l=1.811
-xrr24 r24 r25 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr25 r25 r26 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr26 r26 r27 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr27 r27 r28 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr28 r28 r29 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr29 r29 r30 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr30 r30 r31 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr31 r31 r32 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr32 r32 r33 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr33 r33 r34 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr34 r34 r35 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr35 r35 r36 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr36 r36 r37 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr37 r37 r38 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr38 r38 r39 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr39 r39 r40 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr40 r40 r41 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr41 r41 r42 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr42 r42 r43 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr43 r43 r44 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr44 r44 r45 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr45 r45 r46 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr46 r46 r47 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr47 r47 r48 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr48 r48 r49 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr49 r49 r50 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr50 r50 r51 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr51 r51 r52 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr52 r52 r53 vssr sky130_fd_pr__res_high_po w=8 l=1.815
-xrr53 r53 rtop vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr0_0 vssr r1 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr0_1 vssr r1 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr0_2 vssr r1 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr0_3 vssr r1 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr0_4 vssr r1 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr1_0 r1 r2 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr1_1 r1 r2 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr1_2 r1 r2 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr1_3 r1 r2 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr1_4 r1 r2 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr2_0 r2 r3 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr2_1 r2 r3 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr2_2 r2 r3 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr2_3 r2 r3 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr2_4 r2 r3 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr3_0 r3 r4 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr3_1 r3 r4 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr3_2 r3 r4 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr3_3 r3 r4 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr3_4 r3 r4 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr4_0 r4 r5 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr4_1 r4 r5 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr4_2 r4 r5 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr4_3 r4 r5 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr4_4 r4 r5 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr5_0 r5 r6 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr5_1 r5 r6 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr5_2 r5 r6 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr5_3 r5 r6 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr5_4 r5 r6 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr6_0 r6 r7 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr6_1 r6 r7 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr6_2 r6 r7 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr6_3 r6 r7 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr6_4 r6 r7 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr7_0 r7 r8 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr7_1 r7 r8 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr7_2 r7 r8 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr7_3 r7 r8 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr7_4 r7 r8 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr8_0 r8 r9 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr8_1 r8 r9 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr8_2 r8 r9 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr8_3 r8 r9 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr8_4 r8 r9 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr9_0 r9 r10 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr9_1 r9 r10 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr9_2 r9 r10 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr9_3 r9 r10 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr9_4 r9 r10 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr10_0 r10 r11 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr10_1 r10 r11 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr10_2 r10 r11 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr10_3 r10 r11 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr10_4 r10 r11 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr11_0 r11 r12 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr11_1 r11 r12 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr11_2 r11 r12 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr11_3 r11 r12 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr11_4 r11 r12 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr12_0 r12 r13 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr12_1 r12 r13 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr12_2 r12 r13 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr12_3 r12 r13 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr12_4 r12 r13 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr13_0 r13 r14 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr13_1 r13 r14 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr13_2 r13 r14 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr13_3 r13 r14 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr13_4 r13 r14 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr14_0 r14 r15 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr14_1 r14 r15 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr14_2 r14 r15 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr14_3 r14 r15 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr14_4 r14 r15 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr15_0 r15 r16 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr15_1 r15 r16 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr15_2 r15 r16 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr15_3 r15 r16 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr15_4 r15 r16 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr16_0 r16 r17 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr16_1 r16 r17 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr16_2 r16 r17 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr16_3 r16 r17 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr16_4 r16 r17 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr17_0 r17 r18 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr17_1 r17 r18 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr17_2 r17 r18 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr17_3 r17 r18 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr17_4 r17 r18 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr18_0 r18 r19 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr18_1 r18 r19 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr18_2 r18 r19 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr18_3 r18 r19 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr18_4 r18 r19 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr19_0 r19 r20 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr19_1 r19 r20 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr19_2 r19 r20 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr19_3 r19 r20 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr19_4 r19 r20 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr20_0 r20 r21 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr20_1 r20 r21 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr20_2 r20 r21 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr20_3 r20 r21 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr20_4 r20 r21 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr21_0 r21 r22 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr21_1 r21 r22 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr21_2 r21 r22 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr21_3 r21 r22 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr21_4 r21 r22 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr22_0 r22 r23 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr22_1 r22 r23 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr22_2 r22 r23 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr22_3 r22 r23 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr22_4 r22 r23 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr23a_0 r23 r23h vssr sky130_fd_pr__res_high_po w=16 l=1.811
+xrr23a_1 r23 r23h vssr sky130_fd_pr__res_high_po w=16 l=1.811
+xrr23a_2 r23 r23h vssr sky130_fd_pr__res_high_po w=16 l=1.811
+xrr23a_3 r23 r23h vssr sky130_fd_pr__res_high_po w=16 l=1.811
+xrr23a_4 r23 r23h vssr sky130_fd_pr__res_high_po w=16 l=1.811
+xrr23b_0 r23h r24 vssr sky130_fd_pr__res_high_po w=16 l=1.811
+xrr23b_1 r23h r24 vssr sky130_fd_pr__res_high_po w=16 l=1.811
+xrr23b_2 r23h r24 vssr sky130_fd_pr__res_high_po w=16 l=1.811
+xrr23b_3 r23h r24 vssr sky130_fd_pr__res_high_po w=16 l=1.811
+xrr23b_4 r23h r24 vssr sky130_fd_pr__res_high_po w=16 l=1.811
+xrr24_0 r24 r25 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr24_1 r24 r25 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr24_2 r24 r25 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr24_3 r24 r25 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr24_4 r24 r25 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr25_0 r25 r26 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr25_1 r25 r26 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr25_2 r25 r26 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr25_3 r25 r26 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr25_4 r25 r26 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr26_0 r26 r27 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr26_1 r26 r27 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr26_2 r26 r27 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr26_3 r26 r27 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr26_4 r26 r27 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr27_0 r27 r28 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr27_1 r27 r28 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr27_2 r27 r28 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr27_3 r27 r28 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr27_4 r27 r28 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr28_0 r28 r29 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr28_1 r28 r29 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr28_2 r28 r29 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr28_3 r28 r29 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr28_4 r28 r29 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr29_0 r29 r30 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr29_1 r29 r30 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr29_2 r29 r30 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr29_3 r29 r30 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr29_4 r29 r30 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr30_0 r30 r31 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr30_1 r30 r31 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr30_2 r30 r31 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr30_3 r30 r31 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr30_4 r30 r31 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr31_0 r31 r32 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr31_1 r31 r32 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr31_2 r31 r32 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr31_3 r31 r32 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr31_4 r31 r32 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr32_0 r32 r33 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr32_1 r32 r33 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr32_2 r32 r33 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr32_3 r32 r33 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr32_4 r32 r33 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr33_0 r33 r34 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr33_1 r33 r34 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr33_2 r33 r34 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr33_3 r33 r34 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr33_4 r33 r34 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr34_0 r34 r35 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr34_1 r34 r35 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr34_2 r34 r35 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr34_3 r34 r35 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr34_4 r34 r35 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr35_0 r35 r36 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr35_1 r35 r36 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr35_2 r35 r36 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr35_3 r35 r36 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr35_4 r35 r36 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr36_0 r36 r37 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr36_1 r36 r37 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr36_2 r36 r37 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr36_3 r36 r37 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr36_4 r36 r37 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr37_0 r37 r38 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr37_1 r37 r38 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr37_2 r37 r38 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr37_3 r37 r38 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr37_4 r37 r38 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr38_0 r38 r39 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr38_1 r38 r39 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr38_2 r38 r39 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr38_3 r38 r39 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr38_4 r38 r39 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr39_0 r39 r40 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr39_1 r39 r40 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr39_2 r39 r40 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr39_3 r39 r40 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr39_4 r39 r40 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr40_0 r40 r41 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr40_1 r40 r41 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr40_2 r40 r41 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr40_3 r40 r41 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr40_4 r40 r41 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr41_0 r41 r42 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr41_1 r41 r42 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr41_2 r41 r42 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr41_3 r41 r42 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr41_4 r41 r42 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr42_0 r42 r43 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr42_1 r42 r43 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr42_2 r42 r43 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr42_3 r42 r43 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr42_4 r42 r43 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr43_0 r43 r44 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr43_1 r43 r44 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr43_2 r43 r44 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr43_3 r43 r44 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr43_4 r43 r44 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr44_0 r44 r45 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr44_1 r44 r45 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr44_2 r44 r45 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr44_3 r44 r45 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr44_4 r44 r45 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr45_0 r45 r46 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr45_1 r45 r46 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr45_2 r45 r46 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr45_3 r45 r46 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr45_4 r45 r46 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr46_0 r46 r47 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr46_1 r46 r47 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr46_2 r46 r47 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr46_3 r46 r47 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr46_4 r46 r47 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr47_0 r47 r48 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr47_1 r47 r48 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr47_2 r47 r48 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr47_3 r47 r48 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr47_4 r47 r48 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr48_0 r48 r49 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr48_1 r48 r49 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr48_2 r48 r49 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr48_3 r48 r49 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr48_4 r48 r49 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr49_0 r49 r50 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr49_1 r49 r50 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr49_2 r49 r50 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr49_3 r49 r50 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr49_4 r49 r50 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr50_0 r50 r51 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr50_1 r50 r51 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr50_2 r50 r51 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr50_3 r50 r51 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr50_4 r50 r51 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr51_0 r51 r52 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr51_1 r51 r52 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr51_2 r51 r52 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr51_3 r51 r52 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr51_4 r51 r52 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr52_0 r52 r53 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr52_1 r52 r53 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr52_2 r52 r53 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr52_3 r52 r53 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr52_4 r52 r53 vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr53_0 r53 rtop vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr53_1 r53 rtop vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr53_2 r53 rtop vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr53_3 r53 rtop vssr sky130_fd_pr__res_high_po w=8 l=1.815
+xrr53_4 r53 rtop vssr sky130_fd_pr__res_high_po w=8 l=1.815
 .ends staircase_dac

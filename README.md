@@ -25,8 +25,9 @@ interpolating TDC of that paper is later work.
  column_logic (SystemVerilog): counts, path rule, per-path CDS --> 10-bit code and flags
 
  ramp_generator (VDDR 3.3 V, one for 256 columns)
-   staircase_dac (res_high_po string, tap multiplexer) + miller_follower --> RAMP_C
-   miller_follower --> VREF, VREFC;  cvf_reference + fine_integrator --> RAMP_F;  bias --> VBN, VX
+   staircase_dac (res_high_po string, tap multiplexer) + miller_follower_ramp_c --> RAMP_C
+   miller_follower_vref (tap held at auto-zero, RAMP_C's load current copied out of VREF) --> VREF
+   miller_follower --> VREFC;  cvf_reference + fine_integrator --> RAMP_F;  bias --> VBN, VX
  sequencer (SystemVerilog): auto-zero and sampling, staircase level, coarse, release and run strobes
 ```
 
@@ -40,17 +41,18 @@ circuit. The convert16, ramp and comparator figures at tt are the same in both.
 
 | specification row | limit | result | run |
 |---|---|---|---|
-| typical_linearity (convert16.error_max_lsb) | 1 LSB | 0.85, met | convert16 sim, tt |
+| typical_linearity (convert16.error_max_lsb) | 1 LSB | 1.45, unmet | convert16 sim, tt |
 | typical_order (convert16.order_errors) | 0 | 0, met | convert16 sim, tt |
 | typical_conversion_time (convert16.conversion_max_us) | 0.8 us | 0.776, met | convert16 sim, tt |
 | column_power (convert16.column_power_uw) | 80 uW | 77.2, met | convert16 sim, tt |
-| codes of the sixteen inputs | | row 0: 210 530 980 6 448 716 906 1020; row 1: 211 531 981 101 336 645 804 988 | convert16 sim, tt |
+| codes of the sixteen inputs | | row 0: 210 533 982 7 450 718 909 1021; row 1: 212 533 982 102 336 646 807 990 | convert16 sim, tt |
 | the inputs, in LSB of range A | | row 0: 207.5 527.5 975.5 6 444.4 712 902 1015; row 1: 208.5 528.5 976.5 100.3 333.3 640.7 800.2 983.7 | |
-| ramp_c_hold_error, ramp_c_excursion (ramp) | 78 uV | 762 and 917, unmet | ramp sim, tt |
-| ramp_c_start (ramp) | at least 1 ns | 1.07, met | ramp sim, tt |
-| vref_hold_error, vref_decision_error (ramp) | 78, 200 uV | 230 and 694, unmet | ramp sim, tt |
-| ramp_f_linearity, ramp_f_plate_error (ramp) | 0.1 LSB | 0.017 and 0.001, met | ramp sim, tt |
-| ramp power (ramp.ramp_power_mw, reported) | about 80 mW | 127.5 | ramp sim, tt |
+| ramp_c_hold_error (ramp) | 78 uV | 87.4, unmet | ramp sim, tt |
+| ramp_c_excursion (ramp) | 78 uV | 40, met | ramp sim, tt |
+| ramp_c_start (ramp) | at least 1 ns | 1.08, met | ramp sim, tt |
+| vref_hold_error, vref_decision_error (ramp) | 78, 200 uV | 5.2 and 33.8, met | ramp sim, tt |
+| ramp_f_linearity, ramp_f_plate_error (ramp) | 0.1 LSB | 0.016 and 0.010, met | ramp sim, tt |
+| ramp power (ramp.ramp_power_mw, reported) | about 80 mW | 172.0 | ramp sim, tt |
 | coarse_overdrive (comparator) | 1 mV | 0.94 (range A), 0.25 (range B), met at tt; no figure at ss_cold or ff_hot | comparator, CI c6aa2ab |
 | hold_margin, latch_resolution (comparator) | at least 1 ns, at most 2 ns | 2.14 and 0.69 at tt, met; no figure at ss_cold or ff_hot | comparator, CI c6aa2ab |
 | corner_linearity (convert8.error_max_lsb) | 1.5 LSB | 0.28 (range A) and 0.97 (range B) at tt, met; at ss_cold the reset conversions lose their trips; 59.7 on range A at ff_hot, where the top inputs read 1023, and no figure on range B, where every reset lost a trip | convert8, CI c6aa2ab |

@@ -162,12 +162,13 @@ capacitor now holds that gate.
 **VREF shared the RAMP_C follower.** The bank's Ch charge kicks VREF by 3 to 5 mV at every step,
 and the shared follower left it 1.2 to 1.7 mV off at the deciding edge with 58.7 degrees of phase
 margin. VREF now has its own 16 mA follower (miller_follower_vref) with 5 pF and 170 ohm, which
-gives 0.70 mV at the deciding edge and 62.5 degrees at tt, at 23 mW more. The row (200 uV) is still
-open.
+gives 0.70 mV at the deciding edge and 62.5 degrees at tt, at 23 mW more. The row (200 uV) was met
+only with the load-following cancellation described below.
 
-**Select kick on downward steps (open).** At low levels the PMOS half of the newly selected bus
+**Select kick on downward steps.** At low levels the PMOS half of the newly selected bus
 switch is off, so the NMOS half's turn-on kicks the DAC output up about 5 mV and RAMP_C moves 0.75
 to 0.9 mV against the step. Wider switches settled no faster and raised the excursion to 2.1 mV.
+Break before make on the downward steps fixed it (below).
 
 **RAMP_F followed VREF.** The integrator used the live VREF line as its reference, so the staircase's
 1 to 2 mV kicks and VREF's slow recovery showed in the fine ramp as 0.584 LSB of linearity error and
@@ -190,7 +191,7 @@ had 22. The C.V.f margin was checked at the OTA input in a separate deck (69.2 d
 Middlebrook's double injection (a voltage run, then a current run), and reads 69.3 and 63.0 degrees
 at tt. Injecting voltage alone there read 0.14 to 0.20 degrees more.
 
-**RAMP_C rings into the 8 ns point (open).** Read from the ramp bench's waveforms at tt: after a
+**RAMP_C rings into the 8 ns point.** Read from the ramp bench's waveforms at tt: after a
 conversion step RAMP_C peaks about 2.3 mV high at 4.7 ns and dips 1.2 mV low at 7 ns, so at 8 ns the
 low levels sit 0.4 to 0.75 mV low and are back by 10 ns. The follower with the 89 pF bank rings at
 about 200 MHz, and its 400 um input pair returns charge into the DAC output, which sees about 1.1
@@ -201,13 +202,15 @@ compensation brought the low levels within 130 uV, but the error then rose about
 the 17-to-0 return step no longer arrived in its cycle. 8 um tap switches moved every level about
 100 uV lower. The best candidate (Cc 43 x 43 um, zero resistor l = 8, 8 um tap switches) read 599
 uV in the ramp bench at tt, but its return step missed the arrival window, so it was not adopted.
+RAMP_C's own follower (below) fixed the low levels.
 
-**String top higher during a conversion (open).** The top sits 90 to 180 uV above its held value
+**String top higher during a conversion (partly open).** The top sits 90 to 180 uV above its held value
 during a conversion, from the auto-zero release 60 ns before it and from the steps themselves, which
 tilts the hold error from negative at the low levels to +130 to +210 uV at the top. The RAMP_C output
 stage's bias line also takes a 3 mV kick from every step through the gate-drain capacitance and
 builds up over the conversion; a stronger bias diode and a cascoded output device each made the
-hold error worse.
+hold error worse. The 1 mA reference string and the cascoded bias sinks (below) cut the tilt to
+about -87 to +85 uV at tt, which is what is left of the hold error.
 
 **Start-up held by the reference string.** The replica's gate capacitor (20 pF) and the feed node
 charge through the 6.75 kohm reference string, about 200 ns a time constant, and VREF needed about
@@ -216,6 +219,97 @@ through the output-stage gates of the VREFC follower and the trim loop, took 1.2
 VREFC at 0.1 V and the string top 45 to 60 mV low until then. The gate capacitor is 10 pF now and
 vbias_s runs at 20 uA. Removing the gate capacitor (1.865 us) let the trim loop's late move kick the
 reference string by 1.8 mV, and the faster vbias_s with 20 pF kept (2.17 us) was slower than before.
+
+**The RAMP_C follower's own tail.** Driven through 10 ohm with a 0.5 ns edge, the old follower still
+read -200 uV at the low levels 8 ns after a step, from a closed-loop pole left near the zero-nulling
+resistor's zero, so the follower was too slow as well as its source. RAMP_C now has a follower of
+its own (miller_follower_ramp_c: 2.7 mA tail, 600 um pair, 16.2 mA output stage, 4.2 pF with about
+230 ohm) and vbias_c is held by 10 pF to vddr. Measured against its tap, RAMP_C then tracks within
+about 90 uV at 8 ns, where the old follower was up to 740 uV off. Attempts that did not work:
+- Retuned compensation at the old currents (Cc sides 22 to 45 um, zero resistor lengths 8 to 24,
+  pairs of 200 to 600 um) read 571 to 701 uV in the ramp bench, with the top levels overshooting
+  and the return arriving at 9.6 ns.
+- Native NMOS source followers on both inputs of the pair: at 800 um their input capacitance is
+  about the pair's and the error barely moved, and at 200 um their 0.3 V shift put the sinks in
+  triode at level 0 and cut the loop gain from 49 to 41 dB.
+- A single-stage follower with the bank as its compensation had only 14 to 37 dB of loop gain at
+  the same current. Cascode compensation and a push-pull output stage did no better or worse.
+- The 10 pF on vbias_c gains nothing on the old loop; it pays once the loop is fast.
+- A 3.6 mA tail left 55 to 58.6 degrees in the stability bench and started RAMP_C at 0.95 ns.
+
+**The fast RAMP_C follower lost its margin at ff_hot.** With 3.2 pF and a zero resistor of l = 9 the
+new follower read 61.2 degrees at tt but 57.6 at ff_hot. A smaller zero resistor raised the margin
+at both corners; 4.2 pF (46 um sides) with l = 7 gives 66.5 degrees at tt, 63.6 at ff_hot and 69.2 at
+ss_cold, for about 70 uV more hold error at tt than the first cut.
+
+**Select kick on downward steps.** Every step down lands on level 0 of the even bus. A NOR of the
+even bus code (`down`) now marks those steps, and for them the odd select falls first and the even
+one turns on only once a low-threshold inverter sees the odd select below about 1 V (break before
+make). Up steps keep make before break. The select switches are NMOS only: at 1.35 V a PMOS half
+measures about 35 kohm against 543 ohm for the NMOS, and its gate edge kicked the DAC output by 3 to
+6 mV against the up steps above 1 V. The excursion fell from 917 to 41 uV at tt. Attempts that did
+not work:
+- Complementary select lines from r and r_n: the delay cell's latch makes r_n fall about 0.2 ns
+  before r rises, and the kick on the tap-to-0 step grew from 5.5 to 14 mV. Matching the paths with
+  a transmission gate left 70 ps of skew, and no single skew suits both step directions (2.52 mV
+  excursion).
+- Half-size dummy switches on the output or on the buses made the up-step kicks 10 to 40 times
+  worse, because the dummy's gate lags the switch's by an inverter.
+
+**Tap switches at 8 um.** At the top level the 4 um tap and 8 um row switches made up 1.7 of the
+2.3 kohm between the tap and the follower input. At twice the width the hold error of the short
+deck fell from 695 to 544 uV and the high levels came close to zero.
+
+**Reference string kicked at the auto-zero release.** VREFC's switch kicks the 200 uA reference
+string at the auto-zero release, and the kick took about 70 ns to die. The reference string is now
+five copies in parallel at 1 mA (same taps, the operating point within 1 uV), with a 400 um
+replica diode, and the kick dies in about 15 ns. The string top's offset at level 0 fell from +230
+to +70 uV. Without a filter on the string mirror's PMOS gate the 1 mA string followed iref, which
+vbias_c's 61 mV drop at the return moved by 0.43 mV through the bias sinks' gate-drain
+capacitance, and the top sat 1.7 mV low 20 ns after the return; the gate now sits behind about
+100 ns of RC. An RC on the NMOS side (23 kohm, 5 pF) instead delayed start-up to 2.9 us.
+
+**VREF drifted with its tap.** The reference string's tap moves by up to 200 uV during a conversion
+and creeps back over about 1 us, which put +100 to +170 uV on the early levels' VREF hold error. The
+VREF follower now takes its tap as sampled when az falls, on 2 pF with a half-size dummy switch.
+With 5 pF start-up took 2.26 us. az comes once a row, so both conversions of a row see the same
+held value.
+
+**VREF cancellation sized for 256 tracking columns (not adopted).** A tenth of Ch on RAMP_C feeding
+a 1:10 mirror that sinks each step's charge from VREF brought VREF to 59 uV at the S_h opening and
+166 uV at the deciding edge with every column tracking. With every column held it alone moved VREF
+by up to +232 uV at the deciding edge and +102 uV at the opening, so VREF's error would depend on how
+many columns still track, which the budget does not allow. Other VREF attempts: a cancellation with
+no lag pulled VREF 1.4 mV low first, because the bank's charge arrives about 0.6 ns after RAMP_C
+moves; a thick-oxide mirror arrived about 2 ns late; taking the mirror's current from the follower's
+output stage cut the loop's crossover from 409 to about 330 MHz; 1.5 times the follower (31 mW more)
+read 276 uV at the deciding edge on ideal steps.
+
+**The follower bias lines kicked iref.** Every RAMP_C and VREF step kicks vbias_c and vbias_r through
+the output stages, and the sinks' gate-drain capacitance passed the kicks into iref, which the
+string current and the string top then followed over the conversion. With the new follower, the
+DAC and the tap hold, the hold error read -120 uV at the low levels rising to +197 uV at level 17.
+NMOS cascodes on the three follower bias sinks (gate from a weak 10 uA diode at about 1.33 V, so
+that the cascodes stay saturated at ss_cold) brought the largest hold error to 112 uV at tt. A
+stacked-diode cascode bias at 2.19 V read the same at tt (111 uV) but left the cascodes only 0.12
+V at ss_cold.
+
+**VREF cancellation that follows the load.** The RAMP_C follower's output stage now carries a 1/15
+copy of both output devices (xm8, xm9), whose drain current is 1/15 of RAMP_C's load current. A
+cascode holds the copy's drain within about 55 mV of RAMP_C, and a 1:6.25 PMOS mirror returns the
+copy into VREF, so VREF loses the plates' charge of exactly the columns that still track. The VREF
+follower's pair is 1200 um with a 2.7 mA tail and 65 um, l = 2.5 compensation. In the ramp bench at
+tt VREF reads 5.2 uV at the S_h openings and 33.8 uV at the deciding edges (18 and 32 uV with every
+column held before the staircase, in a copy of the bench), RAMP_C's hold error 87.4 uV (level 3 at
+-87, level 12 at +85) and the ramp power 172 mW against 127 before. Attempts on the way:
+- The copy straight into an NMOS diode at about 0.6 V drifted about -30 uV a level, because xm8's
+  drain stayed at the diode while xm6's followed RAMP_C.
+- With the cascode's body on vssa the copy fell 150 mV behind RAMP_C at level 17. The cascode now
+  has its body on its source, which needs a deep n-well.
+- A standing current from unequal copies followed vbias_c's 13 mV creep over a conversion; it now
+  comes from vbias_r with exact 1/15 copies.
+- A 1/30 copy with a 1:10 mirror peaked about 0.7 ns after the plates' charge, and a 1:5 mirror
+  returned only 1.18 of the 1.49 pC.
 
 ## Channel
 
@@ -247,6 +341,17 @@ through the DAC and the follower leaves the comparator too little overdrive at t
 fine trip in its narrow state, which moved every fine trip towards the window's end. A head start of 8
 cycles for RAMP_F was tried in the sequencer. The reworked comparator decides within a count, so the
 head start was taken out again.
+
+**The new ramp generator cost convert16 its linearity (open).** With RAMP_C's own follower, the
+DAC's switches, the cascoded bias sinks, the VREF tap hold and the load-following cancellation,
+convert16 at tt read 210 533 982 7 450 718 909 1021 / 212 533 982 102 336 646 807 990, against 210
+530 980 6 448 716 906 1020 / 211 531 981 101 336 645 804 988 before, and error_max_lsb rose from
+0.85 to 1.45. The pairs either side of the level-9 and level-16 boundaries read one code each, so
+the coarse boundary step is about 1 LSB short, where the ramp bench puts the held levels within 87
+uV of their settled values and VREF within 34 uV. The same run without the cancellation read 1.58,
+and one with the follower, the DAC and the tap hold but without the cascodes read 1.57. The cause
+is not traced yet. The fine span was trimmed at typical on the earlier staircase, whose low levels
+held 0.4 to 0.75 mV low, so the trim is the first thing to check.
 
 **Shared lines against the new budgets (open).** The staircase was rebuilt with an even and an
 odd bus: the idle bus selects the next tap a cycle early, the select goes make-before-break through
@@ -298,7 +403,7 @@ by 0.73 mV: until the lumped bank held at level 17 (count 18), every RAMP_C step
 Ch charge into VREF, and VREF sat 0.6 to 1.0 mV low at the deciding edges. A fine trip taken before
 the last column holds compares X with that lower VREF. The reset conversions do not see it, because
 every column holds at level 1. The cure is the VREF follower's recovery (vref_decision_error,
-200 uV); it is not met yet.
+200 uV), which the load-following cancellation (Ramp generator) brought to 34 uV in the ramp bench.
 
 ## Benches
 
