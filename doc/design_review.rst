@@ -30,7 +30,7 @@ Findings of the plan review
        auto-zero.
      - ``step`` (30 mismatch samples, level 16); ``convert16`` pairs 0.5 LSB either side of levels
        4, 9 and 16
-     - Open. ``step`` runs 30 fixed-seed samples from analog trip times: 1.21 LSB sigma over the 25 samples that converted in the CI run of commit c6aa2ab, against 0.3, and 5 samples lost a trip or a hold. The comparators' coarse-phase offset left after auto-zero moves a column's boundary. In convert16 at tt the level-9 pair reads 531 and 530 for 527.5 and 528.5 LSB, a step of about 2 LSB.
+     - Open. ``step`` runs 30 fixed-seed samples from analog trip times: 1.21 LSB sigma over the 25 samples that converted in the CI run of commit c6aa2ab, against 0.3, and 5 samples lost a trip or a hold. The comparators' coarse-phase offset left after auto-zero moves a column's boundary. In convert16 at tt, with the ramp generator of commit 5be614a, the level-9 pair reads 533 and 533 for 527.5 and 528.5 LSB and the level-16 pair 982 and 982, so the boundary step is about 1 LSB short (typical_linearity 1.45 LSB, signoff/pending).
    * - 2
      - Staircase steps kick the live column line through Cc and Cx; the kicks build up to 5 to
        13 mV, so coarse decisions at high N come early beyond the C path's cover.
@@ -47,7 +47,7 @@ Findings of the plan review
        tracking. VREFC only feeds the compensating capacitors.
      - ``crosstalk``: convert8's inputs with column 0 and the bank dark, then at full scale; codes
        agree within 0.25 LSB
-     - Open. crosstalk runs inside ``signoff run`` and read 2 LSB at tt in the CI run of commit c6aa2ab. VREF has its own follower now and is 0.23 mV off at the S_h openings (vref_hold_error).
+     - Open. crosstalk runs inside ``signoff run`` and read 2 LSB at tt in the CI run of commit c6aa2ab. Since commit 5be614a VREF's follower takes its tap as held at auto-zero and a copy of RAMP_C's load current takes the plates' charge out of VREF, and the ramp bench reads VREF 5.2 uV off at the S_h openings and 33.8 uV at the deciding edges at tt (40.8 and 104.3 at ss_cold, 21.7 and 147.6 at ff_hot). With every column held before the staircase, in a copy of the ramp bench, it read 18 and 32 uV at tt.
    * - 4
      - Parasitics at H and X make k smaller than the capacitor ratio, so the fine span falls 3 %
        short (about 2 LSB at every boundary), and the MIM corner moves k.
@@ -166,7 +166,8 @@ are about timing, the shared lines' budgets and CPU.
      - ``hold_margin`` and ``latch_resolution`` (comparator bench); ``ramp_c_start`` (ramp bench)
      - The column's own timing was kept: the decision opens S_h. The comparator bench reads
        hold_margin 2.14 ns and latch_resolve 0.69 ns at tt on range A, and the ramp bench reads
-       ramp_c_start 1.07 ns at tt. At ss_cold the latch (input level about 0.75 V on regular-Vt
+       ramp_c_start 1.08 ns at tt and 1.25 at ss_cold, but 0.983 at ff_hot with the faster RAMP_C
+       follower of commit 5be614a. At ss_cold the latch (input level about 0.75 V on regular-Vt
        inputs) resolves 20 mV only in 2.8 ns and loses the decision at the falling edge, so the
        comparator bench gives no figure there and both rows stay open (signoff/pending).
    * - 9
@@ -208,8 +209,8 @@ are about timing, the shared lines' budgets and CPU.
      - VREF within 0.2 mV at every deciding edge; convert8's bank follows its brightest column.
      - ``vref_decision_error`` (ramp bench); ``tests/test_generated.py`` for the bank's column
      - convert8's bank follows its brightest converting column (``tests/test_generated.py``).
-       VREF now has its own follower: ``vref_decision_error`` reads 694 uV at tt against 200, so the
-       row stays open. In convert16 at tt the case was seen as the review put it: VREF sat 0.6 to
+       With the load-following cancellation of commit 5be614a ``vref_decision_error`` reads 33.8 uV
+       at tt, 104.3 at ss_cold and 147.6 at ff_hot (met), against 694 uV before at tt. In convert16 at tt the case was seen as the review put it: VREF sat 0.6 to
        1.0 mV low while the bank tracked, and a fine trip taken before the bank held read 2 LSB high
        (doc/failures.md).
    * - 13
