@@ -34,10 +34,10 @@ interpolating TDC of that paper is later work.
 ## Results
 
 Every figure below is from the schematic (leaf cells with junction areas and estimated wire
-loads; no layout is drawn yet), simulated with `set xtrtol=7`. "CI c6aa2ab" is `.ci/run`
+loads; no layout is drawn yet), simulated with `set xtrtol=7`. "CI 47d3b40" is `.ci/run`
 (`signoff run signoff/larquant.toml`) on a clean clone of that commit, whose circuit is the one
 described here, and "sim" is `signoff sim signoff/larquant.toml BENCH --corner tt` on the same
-circuit. The convert16, ramp and comparator figures at tt are the same in both.
+circuit. The convert16, crosstalk, ramp and comparator figures at tt are the same in both.
 
 | specification row | limit | result | run |
 |---|---|---|---|
@@ -47,23 +47,23 @@ circuit. The convert16, ramp and comparator figures at tt are the same in both.
 | column_power (convert16.column_power_uw) | 80 uW | 77.2, met | convert16 sim, tt |
 | codes of the sixteen inputs | | row 0: 210 533 982 7 450 718 909 1021; row 1: 212 533 982 102 336 646 807 990 | convert16 sim, tt |
 | the inputs, in LSB of range A | | row 0: 207.5 527.5 975.5 6 444.4 712 902 1015; row 1: 208.5 528.5 976.5 100.3 333.3 640.7 800.2 983.7 | |
-| ramp_c_hold_error (ramp) | 78 uV | 87.4, unmet | ramp sim, tt |
-| ramp_c_excursion (ramp) | 78 uV | 40, met | ramp sim, tt |
-| ramp_c_start (ramp) | at least 1 ns | 1.08, met | ramp sim, tt |
-| vref_hold_error, vref_decision_error (ramp) | 78, 200 uV | 5.2 and 33.8, met | ramp sim, tt |
-| ramp_f_linearity, ramp_f_plate_error (ramp) | 0.1 LSB | 0.016 and 0.010, met | ramp sim, tt |
+| ramp_c_hold_error (ramp) | 78 uV | 87.4 (tt), 273.3 (ss_cold), 96.3 (ff_hot), unmet | ramp, CI 47d3b40 |
+| ramp_c_excursion (ramp) | 78 uV | 40 at tt, met; 85 (ss_cold) and 153 (ff_hot), unmet | ramp, CI 47d3b40 |
+| ramp_c_start (ramp) | at least 1 ns | 1.08 (tt) and 1.25 (ss_cold), met; 0.983 (ff_hot), unmet | ramp, CI 47d3b40 |
+| vref_hold_error, vref_decision_error (ramp) | 78, 200 uV | 5.2 and 33.8 (tt), 40.8 and 104.3 (ss_cold), 21.7 and 147.6 (ff_hot), met | ramp, CI 47d3b40 |
+| ramp_f_linearity, ramp_f_plate_error (ramp) | 0.1 LSB | at most 0.022 and 0.051 over the three corners, met | ramp, CI 47d3b40 |
 | ramp power (ramp.ramp_power_mw, reported) | about 80 mW | 172.0 | ramp sim, tt |
-| coarse_overdrive (comparator) | 1 mV | 0.94 (range A), 0.25 (range B), met at tt; no figure at ss_cold or ff_hot | comparator, CI c6aa2ab |
-| hold_margin, latch_resolution (comparator) | at least 1 ns, at most 2 ns | 2.14 and 0.69 at tt, met; no figure at ss_cold or ff_hot | comparator, CI c6aa2ab |
-| corner_linearity (convert8.error_max_lsb) | 1.5 LSB | 0.28 (range A) and 0.97 (range B) at tt, met; at ss_cold the reset conversions lose their trips; 59.7 on range A at ff_hot, where the top inputs read 1023, and no figure on range B, where every reset lost a trip | convert8, CI c6aa2ab |
-| corner_conversion_time (convert8.conversion_max_us) | 0.8 us | 0.776 at every corner on both ranges, met | convert8, CI c6aa2ab |
-| ripple_1mhz, ripple_10mhz (convert8, range A) | 1 LSB | 1 and 1 at tt, 2 and 1 at ff_hot; 909 at ss_cold, where the quiet row does not convert | convert8, CI c6aa2ab |
-| range_b_overrange (convert8, range B) | 1 | 1 at every corner, met | convert8, CI c6aa2ab |
-| crosstalk (crosstalk.crosstalk_lsb) | 0.25 LSB | 2, unmet | crosstalk, CI c6aa2ab, tt |
-| coarse_step_sigma (step.step_error_lsb) | 0.3 LSB sigma | 1.21 LSB sigma over the 25 of 30 samples that converted, unmet | step, CI c6aa2ab, 30 samples at tt |
-| input_noise (noise.input_noise_uv) | 400 uV | 473 (tt), 606 (ss_cold), 479 (ff_hot), unmet | noise, CI c6aa2ab, 85 C |
-| loop_stability (stability.pm_min_deg) | 60 deg | 62.4 (tt, RAMP_C follower; the C·V·f loop reads 69.3 on range A and 63.0 on range B), 64.9 (ss_cold), 60.6 (ff_hot), met | stability, CI c6aa2ab |
-| ramp_startup (startup.settle_us) | 2 us | 1.665 (tt), 1.34 (ff_hot), met; 2.027 (ss_cold), unmet | startup, CI c6aa2ab |
+| coarse_overdrive (comparator) | 1 mV | 0.94 (range A), 0.25 (range B), met at tt; no figure at ss_cold or ff_hot | comparator, CI 47d3b40 |
+| hold_margin, latch_resolution (comparator) | at least 1 ns, at most 2 ns | 2.14 and 0.69 at tt, met; no figure at ss_cold or ff_hot | comparator, CI 47d3b40 |
+| corner_linearity (convert8.error_max_lsb) | 1.5 LSB | 0.39 (range A) and 0.43 (range B) at tt, met; at ss_cold the reset conversions lose their trips; 62.1 on range A at ff_hot, where the top inputs read 1023, and no figure on range B, where every reset lost a trip | convert8, CI 47d3b40 |
+| corner_conversion_time (convert8.conversion_max_us) | 0.8 us | 0.776 at every corner on both ranges, met | convert8, CI 47d3b40 |
+| ripple_1mhz, ripple_10mhz (convert8, range A) | 1 LSB | 0 and 1 at tt, 1 and 1 at ff_hot; 824 at ss_cold, where the quiet row does not convert | convert8, CI 47d3b40 |
+| range_b_overrange (convert8, range B) | 1 | 1 at every corner, met | convert8, CI 47d3b40 |
+| crosstalk (crosstalk.crosstalk_lsb) | 0.25 LSB | 1, unmet (column 4, just after the plates switch) | crosstalk, CI 47d3b40, tt |
+| coarse_step_sigma (step.step_error_lsb) | 0.3 LSB sigma | 1.21 LSB sigma over the 25 of 30 samples that converted, unmet | step, CI 47d3b40, 30 samples at tt |
+| input_noise (noise.input_noise_uv) | 400 uV | 468.6 to 602.3 (ss_cold), unmet | noise, CI 47d3b40, 85 C |
+| loop_stability (stability.pm_min_deg) | 60 deg | 62.98 (tt), 65.36 (ss_cold), 60.92 (ff_hot), met | stability, CI 47d3b40 |
+| ramp_startup (startup.settle_us) | 2 us | 1.865 (tt), 1.537 (ff_hot), met; 2.966 (ss_cold), unmet | startup, CI 47d3b40 |
 | model rows, logic bench, reset test and flow | | not built | |
 
 Unmet rows and every part not yet built are listed with their reasons in `signoff/pending`, which CI
@@ -119,24 +119,22 @@ benches against the locked limits of the specification. Its last line is the ver
 
 ## Bench CPU
 
-Wall time of each run on 8 cores, one thread a run, with `set xtrtol=7`. Each channel run shared
-the machine with seven to nine others, which slows it by up to about 1.5 times against a run alone.
-The channel benches' times are from the CI run of commit c6aa2ab; the others print no elapsed time
-in their logs, and their times are from the CI run of commit 4d367a9, whose benches were the same
-length.
+Wall time of each run in the CI run of commit 47d3b40 on 8 cores, one thread a run, with `set
+xtrtol=7`, taken from the run folders' file times. Each run shared the machine with up to seven
+others.
 
 | bench | simulated | time a run |
 |---|---|---|
-| convert16 | 100 ns warm-up and two rows of 219 cycles, 4.7 us | 1759 s at tt |
-| convert8 | range A 6.9 us, range B 2.5 us | range A 2474 to 2600 s, range B 848 to 903 s, a corner |
-| crosstalk | 4.7 us | 1761 s at tt |
-| step | 2.2 us, two columns and bench ramps, per sample | 122 to 199 s (30 samples at tt) |
-| ramp | 3.1 us, one conversion into the 256-column bank, then each level held | 825 to 855 s a corner |
-| comparator | threshold searches and the latch probe, one column | 314 to 361 s a corner |
-| startup | 3 us from power-up | 341 to 357 s a corner |
-| noise, stability | .noise and .ac | seconds |
+| convert16 | 100 ns warm-up and two rows of 219 cycles, 4.7 us | 1538 s at tt |
+| convert8 | range A 6.9 us, range B 2.5 us | range A 2171 to 2298 s, range B 769 to 826 s, a corner |
+| crosstalk | 4.7 us | 1545 s at tt |
+| step | 2.2 us, two columns and bench ramps, per sample | about 62 to 68 s (30 samples at tt) |
+| ramp | 2.4 us, one conversion into the 256-column bank, then each level held | 494 to 530 s a corner |
+| comparator | threshold searches and the latch probe, one column | 297 to 347 s a corner |
+| startup | 3 us from power-up | 217 to 230 s a corner |
+| noise, stability | .noise and .ac | 4 to 6 s a corner |
 
-The whole `.ci/run` of commit c6aa2ab on a clean clone took 50 minutes on an otherwise idle
-machine (signoff run 49 minutes), within the 60 allowed but above the 30 aimed at. The range A runs
-of convert8 set the critical path, and crosstalk only starts once convert8 and the step samples free
-a core (cpu_budget in signoff/pending).
+The whole `.ci/run` of commit 47d3b40 on a clean clone took 44 minutes on an otherwise idle
+machine (signoff run 44 minutes, its spec group 2637 s), within the 60 allowed but above the 30
+aimed at. Runs of commit c6aa2ab took 50 and 64 minutes. The range A runs of convert8 set the
+critical path (cpu_budget in signoff/pending).

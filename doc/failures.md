@@ -349,7 +349,7 @@ convert16 at tt read 210 533 982 7 450 718 909 1021 / 212 533 982 102 336 646 80
 0.85 to 1.45. The pairs either side of the level-9 and level-16 boundaries read one code each, so
 the coarse boundary step is about 1 LSB short, where the ramp bench puts the held levels within 87
 uV of their settled values and VREF within 34 uV. The same run without the cancellation read 1.58,
-and one with the follower, the DAC and the tap hold but without the cascodes read 1.57. The cause
+and one without the cancellation and the cascodes read 1.57. The cause
 is not traced yet. The fine span was trimmed at typical on the earlier staircase, whose low levels
 held 0.4 to 0.75 mV low, so the trim is the first thing to check.
 
