@@ -46,7 +46,7 @@ xncn vcn vcn vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2.5 ad=0.58 as=0.58 pd
 * 25 uA, vx buffer
 xnx vbp_x iref vssa vssa sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* follower bias diodes, 1/20 of each tail (vbias_c: 1/60, vbias_s: eight such units, 2/5 of its tails)
+* follower bias diodes of 5/1, 1/60 of the RAMP_C and VREF tails and 1/20 of the vx tail (vbias_s: eight such diodes, 2/5 of its tails)
 xpc vbias_c vbias_c vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpr vbias_r vbias_r vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xps vbias_s vbias_s vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
