@@ -20,6 +20,14 @@ CONVERT16 = [
     [BOUNDARY[4] + 0.5, BOUNDARY[9] + 0.5, BOUNDARY[16] + 0.5, 100.3, 333.3, 640.7, 800.2, BOUNDARY[16] + 6 * MV[0]],
 ]
 
+# Inputs a few counts below a coarse level, where a decision taken one level late puts the
+# fine trip past the window. Row 0 sits below level 16 with the bank tracking to the top with
+# column 0; row 1 sits below level 12 with column 0, and so the bank, dark and held at level 1 or 2.
+LATE_BAND = [
+    [957.0, 958.5, 960.0, 961.5, 963.0, 964.5, 966.0, 967.5],
+    [15.4, 690.0, 694.0, 697.5, 700.6, 704.0, 707.5, 711.0],
+]
+
 # No coarse decision comes above the top level's boundary. Range B's over-range input is
 # 60 LSB (23 mV) past it, so its code must read 1023 with the overrange flag.
 TOP_BOUNDARY = (17 - 0.75) * 64
@@ -168,7 +176,10 @@ def decks():
                      "* columns 1 to 7 keep convert8's inputs, except column 4, whose F trip comes just after\n"
                      "* the level-17 hold of column 0 and the bank; column 0 moves",
                      [[0.0] + others, [1015.0] + others], ["dark0", "full0"], follow=0)
-    return {"convert16.sp": convert16, "convert8.sp": convert8, "crosstalk.sp": crosstalk}
+    late_band = deck("Larquant late_band: inputs a few counts below levels 16 and 12, two rows of eight columns",
+                     "* the bank follows column 0: at 957 LSB in row 0 it tracks to the top, dark in row 1 it holds early",
+                     LATE_BAND, ["quiet", "quiet"], follow=0)
+    return {"convert16.sp": convert16, "convert8.sp": convert8, "crosstalk.sp": crosstalk, "late_band.sp": late_band}
 
 
 if __name__ == "__main__":

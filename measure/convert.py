@@ -41,6 +41,14 @@ def reset_found(record):
     return record.f_valid and record.c_found
 
 
+def lost_code(reset, signal):
+    """A signal that held a level but has no code: neither path tripped in the window, or the
+    reset lost the trip of the path that the signal took."""
+    if signal.overrange:
+        return False
+    return not (signal.f_valid or signal.c_used) or bool(signal.reset_miss)
+
+
 def figures(text, kinds, columns, overrange=()):
     """Every figure of the bench, from the log's text and the kind of each row in order.
 
@@ -74,6 +82,8 @@ def figures(text, kinds, columns, overrange=()):
     # the row fails for want of a figure; fitted codes that are all 0 would otherwise read 0 LSB.
     quiet = by_kind.get("quiet", [])
     lost_reset = any(not reset_found(row[col][0]) for _, _, row in quiet for col in in_range)
+    if quiet:
+        result["lost_codes"] = sum(lost_code(*row[col]) for _, _, row in quiet for col in in_range)
     if quiet and not lost_reset:
         inputs = [x for row_inputs, _, _ in quiet for x in row_inputs]
         all_codes = [c for _, row_codes, _ in quiet for c in row_codes]

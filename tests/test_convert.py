@@ -176,3 +176,50 @@ def test_crosstalk_leaves_column_0_out_in_both_orders():
         assert figures["crosstalk_lsb"] == 1
     figures = convert.figures(log([(dark, INPUTS), (full, INPUTS)]), ["dark0", "full0"], list(range(8)))
     assert figures["crosstalk_lsb"] == 0
+
+
+def with_signal(text, col, flags, yf, yc):
+    """The log with column col's first signal taking other flags and counts, and the code to match."""
+    lines = text.split("\n")
+    at = {conv: next(i for i, line in enumerate(lines) if line.startswith(f"larquant col={col} conv={conv}"))
+          for conv in ("reset", "signal")}
+    reset = logic_log.parse_line(lines[at["reset"]])
+    signal = logic_log.parse_line(lines[at["signal"]])
+    signal = logic_log.Conversion(**{**signal.__dict__, "flags": flags, "yf": yf, "yc": yc})
+    code, flags, overrange, reset_miss = codes.assemble(reset, signal)
+    signal = logic_log.Conversion(**{**signal.__dict__, "code": code, "reset_miss": reset_miss})
+    lines[at["signal"]] = line_of(signal)
+    return "\n".join(lines)
+
+
+def test_signal_without_a_trip_is_a_lost_code():
+    text = log([(LINE, INPUTS), (LINE, INPUTS)])
+    assert convert.figures(text, ["quiet", "quiet"], list(range(8)))["lost_codes"] == 0
+    lost = with_signal(text, 5, 0, 0, 0)
+    figures = convert.figures(lost, ["quiet", "quiet"], list(range(8)))
+    assert figures["lost_codes"] == 1
+    assert figures["error_max_lsb"] > 100
+
+
+def test_c_path_signal_is_not_lost():
+    # one flag bit alone still names a path: C used (bit 0), or F valid (bit 1)
+    text = log([(LINE, INPUTS)])
+    signal = logic_log.parse_line(next(line for line in text.split("\n") if line.startswith("larquant col=2 conv=signal")))
+    on_c = with_signal(text, 2, 1, 0, signal.yf + 32)
+    assert convert.figures(on_c, ["quiet"], list(range(8)))["lost_codes"] == 0
+    on_f = with_signal(text, 2, 2, signal.yf, 0)
+    assert convert.figures(on_f, ["quiet"], list(range(8)))["lost_codes"] == 0
+
+
+def test_reset_miss_of_the_signals_path_is_a_lost_code():
+    moved = with_reset(log([(LINE, INPUTS)]), 3, -1, 48)
+    figures = convert.figures(moved, ["quiet"], list(range(8)))
+    assert figures["lost_codes"] == 1
+    assert figures["reset_misses"] == 1
+
+
+def test_over_range_column_is_not_a_lost_code():
+    row = LINE[:]
+    row[4] = None
+    figures = convert.figures(log([(row, INPUTS)]), ["quiet"], list(range(8)), overrange=[4])
+    assert figures["lost_codes"] == 0

@@ -15,7 +15,7 @@ def test_staircase_dac_is_its_generators_output(tmp_path):
 
 def test_channel_decks_are_their_generators_output(tmp_path):
     subprocess.run([sys.executable, str(ROOT / "benches" / "make_decks.py"), str(tmp_path)], check=True)
-    for name in ("convert16.sp", "convert8.sp", "crosstalk.sp"):
+    for name in ("convert16.sp", "convert8.sp", "crosstalk.sp", "late_band.sp"):
         assert (tmp_path / name).read_text() == (ROOT / "benches" / name).read_text(), name
 
 
@@ -35,6 +35,7 @@ def test_bank_follows_the_brightest_converting_column():
         assert bank_column(decks["convert8.sp"]) == max(converting, key=lambda col: inputs[col])
     assert bank_column(decks["convert16.sp"]) == 7
     assert bank_column(decks["crosstalk.sp"]) == 0
+    assert bank_column(decks["late_band.sp"]) == 0
     assert make_decks.convert8_inputs(1)[make_decks.OVER_RANGE_COLUMN] > make_decks.TOP_BOUNDARY
 
 

@@ -42,7 +42,7 @@ circuit. The convert16, crosstalk, ramp and comparator figures at tt are the sam
 | specification row | limit | result | run |
 |---|---|---|---|
 | typical_linearity (convert16.error_max_lsb) | 1 LSB | 1.45, unmet | convert16 sim, tt |
-| typical_order (convert16.order_errors) | 0 | 0, met | convert16 sim, tt |
+| typical_order (convert16.order_errors) | 0 | 0 on convert16's own inputs; failing in fact, because inputs a few counts below a coarse level are decided one level late and lose their code: late_band reads 3 lost codes and 21 order errors on range A | convert16 sim, tt; late_band sim, tt |
 | typical_conversion_time (convert16.conversion_max_us) | 0.8 us | 0.776, met | convert16 sim, tt |
 | column_power (convert16.column_power_uw) | 80 uW | 77.2, met | convert16 sim, tt |
 | codes of the sixteen inputs | | row 0: 210 533 982 7 450 718 909 1021; row 1: 212 533 982 102 336 646 807 990 | convert16 sim, tt |
