@@ -17,7 +17,7 @@ LINT_SCRIPT = read_slang $(LOGIC_SOURCES) --top larquant_logic; \
 	select -assert-none t:$$_DLATCH* t:$$_SR_*; \
 	stat
 
-.PHONY: setup rtl lint decks test convert16 signoff convert8 crosstalk
+.PHONY: setup rtl lint decks test convert16 signoff convert8 crosstalk late_band
 
 PYTHON ?= python3
 
@@ -61,9 +61,12 @@ signoff: setup rtl
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; done
 
-# The channel benches of the corner and crosstalk rows alone, as signoff runs them
+# The channel benches of the corner, crosstalk and late-band rows alone, as signoff runs them
 convert8: setup rtl
 	signoff sim signoff/larquant.toml convert8
 
 crosstalk: setup rtl
 	signoff sim signoff/larquant.toml crosstalk
+
+late_band: setup rtl
+	signoff sim signoff/larquant.toml late_band

@@ -1,4 +1,4 @@
-Larquant late_band: inputs a few counts below levels 16 and 12, two rows of eight columns
+Larquant late_band: inputs a few counts below levels 16 and 12, three rows of eight columns
 
 * Written by benches/make_decks.py; edit the generator, not this deck.
 
@@ -23,9 +23,10 @@ Larquant late_band: inputs a few counts below levels 16 and 12, two rows of eigh
 .param range_b=0
 .param lsb='range_b ? 0.4/1024 : 0.8/1024'
 
-* the bank follows column 0: at 957 LSB in row 0 it tracks to the top, dark in row 1 it holds early
+* the bank follows column 0: it tracks to the top in rows 0 and 2 and holds at level 1 in row 1
 .param in_r0_c0=957.0000*lsb in_r0_c1=958.5000*lsb in_r0_c2=960.0000*lsb in_r0_c3=961.5000*lsb in_r0_c4=963.0000*lsb in_r0_c5=964.5000*lsb in_r0_c6=966.0000*lsb in_r0_c7=967.5000*lsb
-.param in_r1_c0=15.4000*lsb in_r1_c1=690.0000*lsb in_r1_c2=694.0000*lsb in_r1_c3=697.5000*lsb in_r1_c4=700.6000*lsb in_r1_c5=704.0000*lsb in_r1_c6=707.5000*lsb in_r1_c7=711.0000*lsb
+.param in_r1_c0=15.4000*lsb in_r1_c1=700.6000*lsb in_r1_c2=707.0000*lsb in_r1_c3=710.0000*lsb in_r1_c4=712.5000*lsb in_r1_c5=714.5000*lsb in_r1_c6=716.5000*lsb in_r1_c7=718.5000*lsb
+.param in_r2_c0=985.0000*lsb in_r2_c1=964.0000*lsb in_r2_c2=966.5000*lsb in_r2_c3=969.0000*lsb in_r2_c4=971.5000*lsb in_r2_c5=974.0000*lsb in_r2_c6=976.5000*lsb in_r2_c7=979.0000*lsb
 
 * lumped bank of the other 248 columns, switching with column 0
 xbank hold0 az ramp_c ramp_f vref vrefc vx vdda 0 bank
@@ -35,49 +36,65 @@ vgate0 gate_src0 0 PWL(0 {vgate(col_reset)}
 + {t_transfer+0*t_row} {vgate(col_reset)} {t_transfer+0*t_row+2n} {vgate(col_reset-in_r0_c0)}
 + {t_pixel_reset+0*t_row} {vgate(col_reset-in_r0_c0)} {t_pixel_reset+0*t_row+2n} {vgate(col_reset)}
 + {t_transfer+1*t_row} {vgate(col_reset)} {t_transfer+1*t_row+2n} {vgate(col_reset-in_r1_c0)}
-+ {t_pixel_reset+1*t_row} {vgate(col_reset-in_r1_c0)} {t_pixel_reset+1*t_row+2n} {vgate(col_reset)})
++ {t_pixel_reset+1*t_row} {vgate(col_reset-in_r1_c0)} {t_pixel_reset+1*t_row+2n} {vgate(col_reset)}
++ {t_transfer+2*t_row} {vgate(col_reset)} {t_transfer+2*t_row+2n} {vgate(col_reset-in_r2_c0)}
++ {t_pixel_reset+2*t_row} {vgate(col_reset-in_r2_c0)} {t_pixel_reset+2*t_row+2n} {vgate(col_reset)})
 rgate0 gate_src0 gate0 1k
 vgate1 gate_src1 0 PWL(0 {vgate(col_reset)}
 + {t_transfer+0*t_row} {vgate(col_reset)} {t_transfer+0*t_row+2n} {vgate(col_reset-in_r0_c1)}
 + {t_pixel_reset+0*t_row} {vgate(col_reset-in_r0_c1)} {t_pixel_reset+0*t_row+2n} {vgate(col_reset)}
 + {t_transfer+1*t_row} {vgate(col_reset)} {t_transfer+1*t_row+2n} {vgate(col_reset-in_r1_c1)}
-+ {t_pixel_reset+1*t_row} {vgate(col_reset-in_r1_c1)} {t_pixel_reset+1*t_row+2n} {vgate(col_reset)})
++ {t_pixel_reset+1*t_row} {vgate(col_reset-in_r1_c1)} {t_pixel_reset+1*t_row+2n} {vgate(col_reset)}
++ {t_transfer+2*t_row} {vgate(col_reset)} {t_transfer+2*t_row+2n} {vgate(col_reset-in_r2_c1)}
++ {t_pixel_reset+2*t_row} {vgate(col_reset-in_r2_c1)} {t_pixel_reset+2*t_row+2n} {vgate(col_reset)})
 rgate1 gate_src1 gate1 1k
 vgate2 gate_src2 0 PWL(0 {vgate(col_reset)}
 + {t_transfer+0*t_row} {vgate(col_reset)} {t_transfer+0*t_row+2n} {vgate(col_reset-in_r0_c2)}
 + {t_pixel_reset+0*t_row} {vgate(col_reset-in_r0_c2)} {t_pixel_reset+0*t_row+2n} {vgate(col_reset)}
 + {t_transfer+1*t_row} {vgate(col_reset)} {t_transfer+1*t_row+2n} {vgate(col_reset-in_r1_c2)}
-+ {t_pixel_reset+1*t_row} {vgate(col_reset-in_r1_c2)} {t_pixel_reset+1*t_row+2n} {vgate(col_reset)})
++ {t_pixel_reset+1*t_row} {vgate(col_reset-in_r1_c2)} {t_pixel_reset+1*t_row+2n} {vgate(col_reset)}
++ {t_transfer+2*t_row} {vgate(col_reset)} {t_transfer+2*t_row+2n} {vgate(col_reset-in_r2_c2)}
++ {t_pixel_reset+2*t_row} {vgate(col_reset-in_r2_c2)} {t_pixel_reset+2*t_row+2n} {vgate(col_reset)})
 rgate2 gate_src2 gate2 1k
 vgate3 gate_src3 0 PWL(0 {vgate(col_reset)}
 + {t_transfer+0*t_row} {vgate(col_reset)} {t_transfer+0*t_row+2n} {vgate(col_reset-in_r0_c3)}
 + {t_pixel_reset+0*t_row} {vgate(col_reset-in_r0_c3)} {t_pixel_reset+0*t_row+2n} {vgate(col_reset)}
 + {t_transfer+1*t_row} {vgate(col_reset)} {t_transfer+1*t_row+2n} {vgate(col_reset-in_r1_c3)}
-+ {t_pixel_reset+1*t_row} {vgate(col_reset-in_r1_c3)} {t_pixel_reset+1*t_row+2n} {vgate(col_reset)})
++ {t_pixel_reset+1*t_row} {vgate(col_reset-in_r1_c3)} {t_pixel_reset+1*t_row+2n} {vgate(col_reset)}
++ {t_transfer+2*t_row} {vgate(col_reset)} {t_transfer+2*t_row+2n} {vgate(col_reset-in_r2_c3)}
++ {t_pixel_reset+2*t_row} {vgate(col_reset-in_r2_c3)} {t_pixel_reset+2*t_row+2n} {vgate(col_reset)})
 rgate3 gate_src3 gate3 1k
 vgate4 gate_src4 0 PWL(0 {vgate(col_reset)}
 + {t_transfer+0*t_row} {vgate(col_reset)} {t_transfer+0*t_row+2n} {vgate(col_reset-in_r0_c4)}
 + {t_pixel_reset+0*t_row} {vgate(col_reset-in_r0_c4)} {t_pixel_reset+0*t_row+2n} {vgate(col_reset)}
 + {t_transfer+1*t_row} {vgate(col_reset)} {t_transfer+1*t_row+2n} {vgate(col_reset-in_r1_c4)}
-+ {t_pixel_reset+1*t_row} {vgate(col_reset-in_r1_c4)} {t_pixel_reset+1*t_row+2n} {vgate(col_reset)})
++ {t_pixel_reset+1*t_row} {vgate(col_reset-in_r1_c4)} {t_pixel_reset+1*t_row+2n} {vgate(col_reset)}
++ {t_transfer+2*t_row} {vgate(col_reset)} {t_transfer+2*t_row+2n} {vgate(col_reset-in_r2_c4)}
++ {t_pixel_reset+2*t_row} {vgate(col_reset-in_r2_c4)} {t_pixel_reset+2*t_row+2n} {vgate(col_reset)})
 rgate4 gate_src4 gate4 1k
 vgate5 gate_src5 0 PWL(0 {vgate(col_reset)}
 + {t_transfer+0*t_row} {vgate(col_reset)} {t_transfer+0*t_row+2n} {vgate(col_reset-in_r0_c5)}
 + {t_pixel_reset+0*t_row} {vgate(col_reset-in_r0_c5)} {t_pixel_reset+0*t_row+2n} {vgate(col_reset)}
 + {t_transfer+1*t_row} {vgate(col_reset)} {t_transfer+1*t_row+2n} {vgate(col_reset-in_r1_c5)}
-+ {t_pixel_reset+1*t_row} {vgate(col_reset-in_r1_c5)} {t_pixel_reset+1*t_row+2n} {vgate(col_reset)})
++ {t_pixel_reset+1*t_row} {vgate(col_reset-in_r1_c5)} {t_pixel_reset+1*t_row+2n} {vgate(col_reset)}
++ {t_transfer+2*t_row} {vgate(col_reset)} {t_transfer+2*t_row+2n} {vgate(col_reset-in_r2_c5)}
++ {t_pixel_reset+2*t_row} {vgate(col_reset-in_r2_c5)} {t_pixel_reset+2*t_row+2n} {vgate(col_reset)})
 rgate5 gate_src5 gate5 1k
 vgate6 gate_src6 0 PWL(0 {vgate(col_reset)}
 + {t_transfer+0*t_row} {vgate(col_reset)} {t_transfer+0*t_row+2n} {vgate(col_reset-in_r0_c6)}
 + {t_pixel_reset+0*t_row} {vgate(col_reset-in_r0_c6)} {t_pixel_reset+0*t_row+2n} {vgate(col_reset)}
 + {t_transfer+1*t_row} {vgate(col_reset)} {t_transfer+1*t_row+2n} {vgate(col_reset-in_r1_c6)}
-+ {t_pixel_reset+1*t_row} {vgate(col_reset-in_r1_c6)} {t_pixel_reset+1*t_row+2n} {vgate(col_reset)})
++ {t_pixel_reset+1*t_row} {vgate(col_reset-in_r1_c6)} {t_pixel_reset+1*t_row+2n} {vgate(col_reset)}
++ {t_transfer+2*t_row} {vgate(col_reset)} {t_transfer+2*t_row+2n} {vgate(col_reset-in_r2_c6)}
++ {t_pixel_reset+2*t_row} {vgate(col_reset-in_r2_c6)} {t_pixel_reset+2*t_row+2n} {vgate(col_reset)})
 rgate6 gate_src6 gate6 1k
 vgate7 gate_src7 0 PWL(0 {vgate(col_reset)}
 + {t_transfer+0*t_row} {vgate(col_reset)} {t_transfer+0*t_row+2n} {vgate(col_reset-in_r0_c7)}
 + {t_pixel_reset+0*t_row} {vgate(col_reset-in_r0_c7)} {t_pixel_reset+0*t_row+2n} {vgate(col_reset)}
 + {t_transfer+1*t_row} {vgate(col_reset)} {t_transfer+1*t_row+2n} {vgate(col_reset-in_r1_c7)}
-+ {t_pixel_reset+1*t_row} {vgate(col_reset-in_r1_c7)} {t_pixel_reset+1*t_row+2n} {vgate(col_reset)})
++ {t_pixel_reset+1*t_row} {vgate(col_reset-in_r1_c7)} {t_pixel_reset+1*t_row+2n} {vgate(col_reset)}
++ {t_transfer+2*t_row} {vgate(col_reset)} {t_transfer+2*t_row+2n} {vgate(col_reset-in_r2_c7)}
++ {t_pixel_reset+2*t_row} {vgate(col_reset-in_r2_c7)} {t_pixel_reset+2*t_row+2n} {vgate(col_reset)})
 rgate7 gate_src7 gate7 1k
 
 vripple vdda_ripple vdda 0
@@ -86,7 +103,7 @@ vripple vdda_ripple vdda 0
 * KLU for the 1,900-device circuit; the tolerances are ngspice's analog defaults, with trtol
 * restored by the configuration's xtrtol. At trtol 7 a reltol of 3e-3 let the fine trips chatter.
 .options klu
-.tran 1n {t_run0-260n+2*t_row}
+.tran 1n {t_run0-260n+3*t_row}
 
 * sampled inputs: the column line when S_col opens for the reset and for the signal
 .meas tran reset_r0_c0 find v(col0) when v(sample)={vdd/2} fall=1
@@ -121,4 +138,20 @@ vripple vdda_ripple vdda 0
 .meas tran signal_r1_c6 find v(col6) when v(sample)={vdd/2} fall=4
 .meas tran reset_r1_c7 find v(col7) when v(sample)={vdd/2} fall=3
 .meas tran signal_r1_c7 find v(col7) when v(sample)={vdd/2} fall=4
+.meas tran reset_r2_c0 find v(col0) when v(sample)={vdd/2} fall=5
+.meas tran signal_r2_c0 find v(col0) when v(sample)={vdd/2} fall=6
+.meas tran reset_r2_c1 find v(col1) when v(sample)={vdd/2} fall=5
+.meas tran signal_r2_c1 find v(col1) when v(sample)={vdd/2} fall=6
+.meas tran reset_r2_c2 find v(col2) when v(sample)={vdd/2} fall=5
+.meas tran signal_r2_c2 find v(col2) when v(sample)={vdd/2} fall=6
+.meas tran reset_r2_c3 find v(col3) when v(sample)={vdd/2} fall=5
+.meas tran signal_r2_c3 find v(col3) when v(sample)={vdd/2} fall=6
+.meas tran reset_r2_c4 find v(col4) when v(sample)={vdd/2} fall=5
+.meas tran signal_r2_c4 find v(col4) when v(sample)={vdd/2} fall=6
+.meas tran reset_r2_c5 find v(col5) when v(sample)={vdd/2} fall=5
+.meas tran signal_r2_c5 find v(col5) when v(sample)={vdd/2} fall=6
+.meas tran reset_r2_c6 find v(col6) when v(sample)={vdd/2} fall=5
+.meas tran signal_r2_c6 find v(col6) when v(sample)={vdd/2} fall=6
+.meas tran reset_r2_c7 find v(col7) when v(sample)={vdd/2} fall=5
+.meas tran signal_r2_c7 find v(col7) when v(sample)={vdd/2} fall=6
 .end

@@ -21,11 +21,14 @@ CONVERT16 = [
 ]
 
 # Inputs a few counts below a coarse level, where a decision taken one level late puts the
-# fine trip past the window. Row 0 sits below level 16 with the bank tracking to the top with
-# column 0; row 1 sits below level 12 with column 0, and so the bank, dark and held at level 1 or 2.
+# fine trip past the window. The bank follows column 0 in every row. Row 0 is the set that lost
+# codes at 958.5 and 960.0 LSB before the hold pedestal was flattened and the gain set by Cx,
+# with the bank tracking to level 17. Row 1 holds the bank at level 1 with inputs just below
+# level 12, and row 2 tracks it to level 17 with inputs just below level 16.
 LATE_BAND = [
     [957.0, 958.5, 960.0, 961.5, 963.0, 964.5, 966.0, 967.5],
-    [15.4, 690.0, 694.0, 697.5, 700.6, 704.0, 707.5, 711.0],
+    [15.4, 700.6, 707.0, 710.0, 712.5, 714.5, 716.5, 718.5],
+    [985.0, 964.0, 966.5, 969.0, 971.5, 974.0, 976.5, 979.0],
 ]
 
 # No coarse decision comes above the top level's boundary. Range B's over-range input is
@@ -176,9 +179,9 @@ def decks():
                      "* columns 1 to 7 keep convert8's inputs, except column 4, whose F trip comes just after\n"
                      "* the level-17 hold of column 0 and the bank; column 0 moves",
                      [[0.0] + others, [1015.0] + others], ["dark0", "full0"], follow=0)
-    late_band = deck("Larquant late_band: inputs a few counts below levels 16 and 12, two rows of eight columns",
-                     "* the bank follows column 0: at 957 LSB in row 0 it tracks to the top, dark in row 1 it holds early",
-                     LATE_BAND, ["quiet", "quiet"], follow=0)
+    late_band = deck("Larquant late_band: inputs a few counts below levels 16 and 12, three rows of eight columns",
+                     "* the bank follows column 0: it tracks to the top in rows 0 and 2 and holds at level 1 in row 1",
+                     LATE_BAND, ["quiet"] * len(LATE_BAND), follow=0)
     return {"convert16.sp": convert16, "convert8.sp": convert8, "crosstalk.sp": crosstalk, "late_band.sp": late_band}
 
 

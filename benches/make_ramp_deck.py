@@ -58,6 +58,7 @@ def sources(start):
             states = [(time, (buses(level, after)[side] >> (index - 1)) & 1) for time, level, after in events]
             lines += pwl(f"{bus}{index}", states, 200)
     lines += pwl("az", [(0, 1), (start - 60, 0)], 50)
+    lines += pwl("sample", [(0, 1), (start - 40, 0), (start + 820, 1)], 50)
     lines += pwl("run", [(0, 0), (start, 1), (start + 780, 0)], 200)
     return lines
 
@@ -187,7 +188,7 @@ def deck(start=CONVERSION_NS, stop=None, save=()):
               "* every plate moves to RAMP_F 2.5 ns after the rising edge of count 20",
               "* The columns are released as the staircase returns to level 0, as in the channel."]
     lines += pwl("hold", [(0, 0), (start + 208.5, 1), (start + 800, 0)], 50)
-    lines += ["", "xramp level0 level1 level2 level3 level4 range az run clk iref ramp_c ramp_f vref vrefc vx vbn vddr vdda 0",
+    lines += ["", "xramp level0 level1 level2 level3 level4 range az sample run clk iref ramp_c ramp_f vref vrefc vx vbn vddr vdda 0",
               "+ even1 even2 even3 even4 odd1 odd2 odd3 odd4 ramp_generator", "",
               "* 256 columns, tracking until the hold",
               "xbank hold az ramp_c ramp_f vref vrefc vx vdda 0 bank columns=256",

@@ -54,6 +54,8 @@ vodd4 odd4_s 0 pwl(0 {vdd} 805n {vdd} 805.1n 0 1005n 0 1005.1n {vdd} 1705n {vdd}
 rodd4 odd4_s odd4 200
 vaz az_s 0 pwl(0 {vdd} 785n {vdd} 785.1n 0)
 raz az_s az 50
+vsample sample_s 0 pwl(0 {vdd} 805n {vdd} 805.1n 0 1665n 0 1665.1n {vdd})
+rsample sample_s sample 50
 vrun run_s 0 pwl(0 0 845n 0 845.1n {vdd} 1625n {vdd} 1625.1n 0)
 rrun run_s run 200
 vrange range_s 0 {range_b*vdd}
@@ -64,7 +66,7 @@ rrange range_s range 50
 vhold hold_s 0 pwl(0 0 1053.5n 0 1053.6n {vdd} 1645n {vdd} 1645.1n 0)
 rhold hold_s hold 50
 
-xramp level0 level1 level2 level3 level4 range az run clk iref ramp_c ramp_f vref vrefc vx vbn vddr vdda 0
+xramp level0 level1 level2 level3 level4 range az sample run clk iref ramp_c ramp_f vref vrefc vx vbn vddr vdda 0
 + even1 even2 even3 even4 odd1 odd2 odd3 odd4 ramp_generator
 
 * 256 columns, tracking until the hold

@@ -67,7 +67,7 @@ vint vref_i 0 dc 0.6
 * The amplifier compares with the reference held at the run edge, so the probe drives that node.
 vint_ref xint.ref 0 dc 0.6 ac 1
 vrun run 0 {vdd}
-xint iin run ramp_f vref_i vddr 0 fine_integrator
+xint iin run 0 ramp_f vref_i va_a vddr 0 fine_integrator
 iint iin 0 0
 * Sets the DC point only; 1 Gohm is far below the loop's crossover.
 rdc ramp_f xint.sum 1g

@@ -38,11 +38,15 @@ rodd2 level_s odd2 200
 rodd3 level_s odd3 200
 rodd4 level_s odd4 200
 
-* run for 16 cycles in every 20 from 105 ns, so RAMP_F shows the C.V.f current
-vrun run_s 0 pulse(0 {vdd} 105n 0.1n 0.1n 159.9n 200n)
+* run for 14 cycles in every 20 from 105 ns, so RAMP_F shows the C.V.f current
+vrun run_s 0 pulse(0 {vdd} 105n 0.1n 0.1n 139.9n 200n)
 rrun run_s run 200
+* sample for 2 cycles, ending 4 cycles before each run as in the row
+vsample_first sample_s sample_m pwl(0 {vdd} 65n {vdd} 65.1n 0)
+vsample sample_m 0 pulse(0 {vdd} 245n 0.1n 0.1n 19.9n 200n)
+rsample sample_s sample 50
 
-xramp level0 level1 level2 level3 level4 range az run clk iref ramp_c ramp_f vref vrefc vx vbn vddr vdda 0
+xramp level0 level1 level2 level3 level4 range az sample run clk iref ramp_c ramp_f vref vrefc vx vbn vddr vdda 0
 + even1 even2 even3 even4 odd1 odd2 odd3 odd4 ramp_generator
 
 * bank loads
@@ -65,11 +69,12 @@ cwire ramp_f 0 2p
 run
 rusage totiter tranpoints time
 * final values, then the last time each line leaves a 78 uV window around them
-* The 20 ns after each run edge are left out: the integrator's reset kicks VREF there in
-* every conversion, and no column decides then.
+* The 20 ns after the run's rising edge and the time from its falling edge to 20 ns after the
+* sample's end are left out: the integrator's reset and the pedestal plate kick the lines there
+* in every conversion, and no column decides then.
 let window = 78e-6
 let phase = time - 105e-9 - 200e-9 * floor((time - 105e-9) / 200e-9)
-let quiet = (phase gt 20e-9) * (phase lt 160e-9) + (phase gt 180e-9)
+let quiet = (phase gt 20e-9) * (phase lt 140e-9) + (phase gt 180e-9)
 let settle = vector(6)
 let k = 0
 foreach line vbn vx vref vrefc ramp_c
@@ -81,17 +86,17 @@ foreach line vbn vx vref vrefc ramp_c
   let k = k + 1
 end
 
-* C.V.f current: RAMP_F's slope from count 2 to count 14 of every run, against the last run
+* C.V.f current: RAMP_F's slope from count 2 to count 12 of every run, against the last run
 * A run is settled once its slope is within 0.1 LSB over the 64 counts of the fine ramp.
 let periods = 14
 let slope = vector(periods)
 let p = 0
 while p < periods
   let t_a = 131e-9 + p * 200e-9
-  let t_b = t_a + 120e-9
+  let t_b = t_a + 100e-9
   meas tran f_a find v(ramp_f) at=$&t_a
   meas tran f_b find v(ramp_f) at=$&t_b
-  let slope[p] = (f_b - f_a) / 120e-9
+  let slope[p] = (f_b - f_a) / 100e-9
   let p = p + 1
 end
 let slope_error = abs(slope / slope[periods - 1] - 1) * 64
@@ -99,7 +104,7 @@ let cvf_settled = 0
 let p = 0
 while p < periods
   if slope_error[p] > 0.1
-    let cvf_settled = 131e-9 + (p + 1) * 200e-9 + 120e-9
+    let cvf_settled = 131e-9 + (p + 1) * 200e-9 + 100e-9
   end
   let p = p + 1
 end

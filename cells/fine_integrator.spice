@@ -16,15 +16,49 @@ xm7 qb b vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 xm8 qb b vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends fine_integrator_shift
 
-.subckt fine_integrator iin run out vref vddr vssr
+.subckt fine_integrator iin run sample out vref va vddr vssr
 * Hold ratio k = Ch / (total capacitance at H). Cint = 64 * 12 * k * Cs, with Va = 12 dVc.
 .param k = 0.55
-* Cint correction for the switched capacitor's parasitics, for a span of dVc / 0.558
-* (89.61 mV) at tt with the held reference
-.param trim = 1.068
+* Cint correction for the switched capacitor's parasitics, for a span of dVc / 0.549
+* (91.0 mV) at tt with the held reference
+.param trim = 1.052
 .param side = {sqrt(64*12*k*trim*49/4)}
 
 xs run run_q run_n vddr vssr fine_integrator_shift
+xss sample sample_q sample_n vddr vssr fine_integrator_shift
+
+* reference hold, from the end of the sample
+* The staircase leaves the auto-zero tap as the sample ends, and the hold closes before its kick
+* reaches VREF.
+xh1 held_b sample_n vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xh2 held_b sample_n vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xh3 held held_b vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xh4 held held_b vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pedestal plate timing
+* spent is set by run and cleared by the next sample. The plate stays at vssr from the hold to
+* the end of run and goes back to Va once the conversion is over, so its draw on the string
+* has died out before the staircase steps to the tap for the next sample.
+* spent_n = NOR(run_q, spent), spent = NOR(held_b, spent_n)
+xl1 spent_m run_q vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl2 spent_n spent spent_m vddr sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl3 spent_n run_q vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl4 spent_n spent vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl5 spent_k held_b vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl6 spent spent_n spent_k vddr sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl7 spent held_b vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl8 spent spent_n vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* over_n = NAND(spent, run_n), plate_n = NAND(held, over_n), plate = NOT plate_n
+xl9 over_n spent vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl10 over_n run_n vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl11 over_n spent over_m vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl12 over_m run_n vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl13 plate_n held vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl14 plate_n over_n vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xl15 plate_n held plate_m vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl16 plate_m over_n vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl17 plate plate_n vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl18 plate plate_n vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * resistor bias, about 19 uA
 xpb vbp vbp vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -46,12 +80,27 @@ xrz z out vssr sky130_fd_pr__res_high_po w=2 l=3
 
 * reference held for the ramp
 * VREF carries the staircase's kicks (1 to 2 mV) and their slow tail during a conversion, and
-* the ramp followed them. The amplifier takes VREF as sampled at the run edge instead, and the
-* half-size dummy takes back most of the switch's channel charge. Note that a loop-gain probe
-* must drive ref, since vref no longer reaches the amplifier while run is high.
-xtr vref run_n ref vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtd ref run_q ref vssr sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* the ramp followed them. The amplifier takes VREF as sampled before the conversion instead, and
+* the half-size dummy takes back most of the switch's channel charge. Note that a loop-gain
+* probe must drive ref, since vref no longer reaches the amplifier while it is held.
+xtr vref held_b ref vssr sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtd ref held ref vssr sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xch ref vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* ramp pedestal
+* Once ref is held, the pedestal capacitor's plate falls from Va to vssr and moves ref, and so
+* the resting RAMP_F, about 4 counts below VREF on either range (Va is twelve coarse steps).
+* Every fine trip then comes 4 counts earlier, so a coarse decision taken one level late still
+* trips inside the window, and CDS removes the pedestal. The integrator settles the step while
+* still in reset, so RAMP_F leaves its resting level at count 0 as before. Stepping ref at the
+* run edge instead left RAMP_F 0.38 LSB off its line at count 0.
+* The plate recharges from Va through about 500 kohm once run ends. Recharged through the switch
+* alone as the next sample started, its draw pulled the string down while the staircase stepped
+* to the tap, which moved 267 uV against its direction and started 0.88 ns after the edge.
+xrv va va_slow vssr sky130_fd_pr__res_high_po_0p35 l=175
+xpv va_slow plate_n pedestal vssr sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpg pedestal plate vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcp ref pedestal sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 
 * integrating capacitor, four units
 xci1 sum out sky130_fd_pr__cap_mim_m3_1 w={side} l={side}

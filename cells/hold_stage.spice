@@ -43,18 +43,21 @@ xm23 ramp_c track h vssa sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.
 xm24 ramp_c track_n h vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * dummies on H, switched the other way
-* They take back part of the channel charge that the wider switch leaves on H, whose level
-* dependence would otherwise shift codes between coarse levels. Their size is where the
-* reset (level 1) and signal (level 7) codes at 0.3 V agree at typical.
-xm27 h track_n h vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm28 h track h vdda sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Each is half its switch, so it takes back the share of channel charge that its switch
+* leaves on H at every level. With smaller dummies the hold pedestal rose by about 10 counts
+* at X from level 1 to level 16, mostly from the PMOS half, which put every fine trip at the
+* high levels that much later, a late coarse decision's trip past the window, and a step of
+* up to 0.8 count at each boundary. Note that the PMOS dummy adds about 2 % to C_H above
+* 0.75 V, which the fine integrator's trim takes up.
+xm27 h track_n h vssa sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xm28 h track h vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * plate switches, B to VREF while tracking and to RAMP_F while holding
 xm25 vref slow b vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm26 ramp_f fine b vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Cc 169 fF, Ch 117 fF
-* Ch keeps k = Ch / C_H at 0.558 with the wider track switch and its dummies on H.
+* k = Ch / C_H is 0.556 at level 0 and 0.545 above 1 V at tt, with the switch and its dummies.
 xc1 h sum sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 xc2 h b sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 

@@ -1,5 +1,5 @@
 * Ramp generator for 256 columns
-.subckt ramp_generator level0 level1 level2 level3 level4 range az run clk iref ramp_c ramp_f vref vrefc vx vbn vddr vdda vssa
+.subckt ramp_generator level0 level1 level2 level3 level4 range az sample run clk iref ramp_c ramp_f vref vrefc vx vbn vddr vdda vssa
 + even1 even2 even3 even4 odd1 odd2 odd3 odd4
 
 xbias iref vbn vx vbias_c vbias_r vbias_s istring vdda vddr vssa bias
@@ -54,5 +54,5 @@ xpm vref sense vddr vddr sky130_fd_pr__pfet_g5v0d10v5 w=250 l=0.5 nf=25 ad=72.5 
 
 * fine ramp
 xcvf clk va iref_f vddr vssa cvf_reference
-xint iref_f run ramp_f vref vddr vssa fine_integrator
+xint iref_f run sample ramp_f vref va vddr vssa fine_integrator
 .ends ramp_generator

@@ -222,3 +222,23 @@ are about timing, the shared lines' budgets and CPU.
      - convert16 and convert8 print their inputs from the sampled column voltage
      - In place: ``measure/convert.py`` reads each input from the column's voltage when S_col
        opens (``reset_rN_cM`` and ``signal_rN_cM`` measures of the channel decks).
+
+Finding of the third review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 25 18 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test
+     - Result
+   * - 15
+     - Inputs a few counts below a level, decided late, trip past the window.
+     - serious
+     - Flat hold pedestal, Cx for unity gain, RAMP_F pedestal of 4.3 counts.
+     - ``late_band`` rows
+     - No lost code or order error at tt, both ranges.

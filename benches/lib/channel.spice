@@ -49,7 +49,7 @@ ccoarse coarse 0 400f
 crelease release 0 400f
 
 * shared ramps; each deck places the lumped bank on the hold of the column it follows
-xramp level0 level1 level2 level3 level4 range az run clk iref ramp_c ramp_f vref vrefc vx vbn vddr vdda 0
+xramp level0 level1 level2 level3 level4 range az sample run clk iref ramp_c ramp_f vref vrefc vx vbn vddr vdda 0
 + even1 even2 even3 even4 odd1 odd2 odd3 odd4 ramp_generator
 
 * columns with their pixels; column 0 has its own supply feeds for its power

@@ -27,7 +27,8 @@ interpolating TDC of that paper is later work.
  ramp_generator (VDDR 3.3 V, one for 256 columns)
    staircase_dac (res_high_po string, tap multiplexer) + miller_follower_ramp_c --> RAMP_C
    miller_follower_vref (tap held at auto-zero, RAMP_C's load current copied out of VREF) --> VREF
-   miller_follower --> VREFC;  cvf_reference + fine_integrator --> RAMP_F;  bias --> VBN, VX
+   miller_follower --> VREFC;  cvf_reference + fine_integrator --> RAMP_F (4.3 counts below VREF at count 0)
+   bias --> VBN, VX
  sequencer (SystemVerilog): auto-zero and sampling, staircase level, coarse, release and run strobes
 ```
 
@@ -98,7 +99,7 @@ make convert16     # the main job: sixteen inputs through the whole channel at t
 make test          # the project's tests (pytest: measurements, logic in Icarus, generated files)
 ```
 
-`make convert8` and `make crosstalk` run those channel benches alone, at every corner, as `signoff run` does.
+`make convert8`, `make crosstalk` and `make late_band` run those channel benches alone, at the corners and ranges that `signoff run` gives them.
 `make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does
 (`.ci/run`). `signoff` is a tool that the project needs and does not contain: it judges the
 benches against the locked limits of the specification. Its last line is the verdict, and only

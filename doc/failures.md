@@ -353,6 +353,46 @@ and one without the cancellation and the cascodes read 1.57. The cause
 is not traced yet. The fine span was trimmed at typical on the earlier staircase, whose low levels
 held 0.4 to 0.75 mV low, so the trim is the first thing to check.
 
+**Inputs a few counts below a coarse level lost their code.** The late_band bench at tt, range A,
+read 3 lost codes and 21 order errors: 958.5 and 960.0 LSB below level 16 (the bank tracking to
+level 17 with the 957.0 column) and 704.0 LSB below level 12 (the bank held at level 1) were decided
+one level late and tripped in no window. Range B read none, but only because its inputs missed its
+own band. Row 0 was rerun with X, R and the F preamp saved. At the level-16 edge X of the 958.5 LSB
+column was 1.06 mV past R_F and still rising, with the second stage still 10 mV on the "below"
+side, so the column held level 17. A late decision trips at 64 + p + d, and d at level 17 was
+about 10.5 counts: 3.5 of comparator delay in the narrow state and about 7 of hold pedestal. In
+the column_convert block bench (ideal ramps, tt) the pedestal at X read -2.8 counts at level 1,
++1.0 at level 8, +4.3 at level 12 and +6.9 at level 16, because the dummies took back only part of
+the PMOS half's channel charge, which grows with the level. The fixes:
+- Half-size dummies on H flatten the pedestal to within 0.5 count over the levels in the same
+  bench. They add about 2 % to C_H above 0.75 V (core_k bench), so the fine integrator's trim went
+  from 1.068 to 1.052.
+- The flat pedestal took away a gain error that the old one had offset: convert16 read its codes
+  1.6 % high and the 1015 LSB input 1023. Cx is 9.7 um instead of 9.8.
+- RAMP_F rests about 4.3 counts below VREF (the architecture's k0) and leaves that level at count 0,
+  so every fine trip comes 4.3 counts earlier. A capacitor on the integrator's held reference
+  moves from Va to vssr once the sample ends, so the pedestal is a ratio of the reference on both
+  ranges and CDS removes it.
+With these, late_band read no lost code and no order error at tt on both ranges, with three rows
+(signoff sim); the latest late trip came at count 65 on range A and 61 on range B. Attempts that
+did not stand:
+- RAMP_F resting on a reference-string tap 6.25 mV below VREF. The first row after start-up saw
+  VREF 11 mV below its later level (the VREF follower's held tap is sampled at the first auto-zero
+  before it settles), so the pedestal there was -3.7 mV, the resets of that row tripped 7 (range A)
+  and 12 (range B) counts later than the next row's, and range B lost 5 codes. The pedestal now
+  rides on the sampled VREF.
+- The pedestal applied at the run edge. The integrator settled the step with about 2 ns, and RAMP_F
+  read 0.38 LSB off its line at count 0 (0.15 LSB with twice the amplifier's tail current), against
+  0.1. The pedestal is applied while the integrator is still in reset.
+- The reference hold 7.5 ns after the sample's edges, through an RC delay. The pedestal plate's
+  recharge from Va at the next sample then fell on the tap's 8 ns settling point and left the tap
+  1.46 mV low there (105 uV with a 5.5 ns delay).
+- Deciding later in the cycle. With the clock high for 3 ns the block bench's late threshold at
+  level 16 fell from about 2.7 to about 1 count on range A, but the C.V.f reference's switched
+  capacitor would then settle in a shorter phase, which would tie the fine span to the duty cycle.
+  A delay inside each comparator's latch clock costs 2 to 4 uW of clock power against the 2.8 uW
+  left under the column power limit. Neither was adopted.
+
 **Shared lines against the new budgets (open).** The staircase was rebuilt with an even and an
 odd bus: the idle bus selects the next tap a cycle early, the select goes make-before-break through
 an RC delay of about 1.2 ns, the idle bus's code waits 2.5 ns so a tap is never switched on the bus in
