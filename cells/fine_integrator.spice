@@ -88,15 +88,13 @@ xtd ref held ref vssr sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145
 xch ref vssr sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * ramp pedestal
-* Once ref is held, the pedestal capacitor's plate falls from Va to vssr and moves ref, and so
-* the resting RAMP_F, about 4 counts below VREF on either range (Va is twelve coarse steps).
-* Every fine trip then comes 4 counts earlier, so a coarse decision taken one level late still
-* trips inside the window, and CDS removes the pedestal. The integrator settles the step while
-* still in reset, so RAMP_F leaves its resting level at count 0 as before. Stepping ref at the
-* run edge instead left RAMP_F 0.38 LSB off its line at count 0.
-* The plate recharges from Va through about 500 kohm once run ends. Recharged through the switch
-* alone as the next sample started, its draw pulled the string down while the staircase stepped
-* to the tap, which moved 267 uV against its direction and started 0.88 ns after the edge.
+* Once ref is held, the plate falls from Va to vssr, so RAMP_F rests about 4 counts below VREF
+* on either range (Va is twelve coarse steps). Every fine trip comes that much earlier, so a
+* coarse decision taken one level late still trips inside the window; CDS removes it. The
+* integrator settles the step while still in reset, because at the run edge it left RAMP_F
+* 0.38 LSB off its line at count 0. The plate recharges through about 500 kohm once run ends,
+* because a fast draw on the string as the staircase stepped to the tap moved the tap 267 uV
+* against its step.
 xrv va va_slow vssr sky130_fd_pr__res_high_po_0p35 l=175
 xpv va_slow plate_n pedestal vssr sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xpg pedestal plate vssr vssr sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -43,12 +43,9 @@ xm23 ramp_c track h vssa sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.
 xm24 ramp_c track_n h vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * dummies on H, switched the other way
-* Each is half its switch, so it takes back the share of channel charge that its switch
-* leaves on H at every level. With smaller dummies the hold pedestal rose by about 10 counts
-* at X from level 1 to level 16, mostly from the PMOS half, which put every fine trip at the
-* high levels that much later, a late coarse decision's trip past the window, and a step of
-* up to 0.8 count at each boundary. Note that the PMOS dummy adds about 2 % to C_H above
-* 0.75 V, which the fine integrator's trim takes up.
+* Each is half its switch, so the pedestal stays flat across the levels. Smaller ones let it
+* rise about 10 counts at X from level 1 to 16, which pushed late fine trips past the window.
+* The PMOS dummy adds about 2 % to C_H above 0.75 V, which the integrator's trim takes up.
 xm27 h track_n h vssa sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xm28 h track h vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 

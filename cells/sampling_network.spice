@@ -24,9 +24,7 @@ xm10 col sample_n p vdda sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.145 as=0.
 xm11 sum az_on vx vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Cs 450 fF, Cx 196 fF
-* Cx sets the channel's gain against Cc: one coarse step at H balances 64 LSB of input at tt
-* with the hold pedestal flat across the levels. At 9.8 um the codes ran 1.6 % high and the top
-* input read 1023.
+* Cx against Cc sets the channel's gain: a coarse step at H balances 64 LSB of input at tt.
 xc1 p vssa sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8
 xc2 p sum sky130_fd_pr__cap_mim_m3_1 w=9.7 l=9.7
 

@@ -105,11 +105,16 @@ def line_of(conversion):
     return "larquant " + " ".join(f"{name}={getattr(conversion, name)}" for name in logic_log.FIELDS)
 
 
+def first_records(lines, col):
+    """Line numbers of column col's first reset and signal records."""
+    return {conv: next(i for i, line in enumerate(lines) if line.startswith(f"larquant col={col} conv={conv}"))
+            for conv in ("reset", "signal")}
+
+
 def with_reset(text, col, yf, yc):
     """The log with column col's first reset given other counts, and its signal's code to match."""
     lines = text.split("\n")
-    at = {conv: next(i for i, line in enumerate(lines) if line.startswith(f"larquant col={col} conv={conv}"))
-          for conv in ("reset", "signal")}
+    at = first_records(lines, col)
     flags = 2 * (yf > 0) + (yc > 0)
     reset = logic_log.Conversion(**{**logic_log.parse_line(lines[at["reset"]]).__dict__, "yf": yf, "yc": yc, "flags": flags,
                                     "code_f": 64 - yf if yf > 0 else 0, "code_c": 96 - yc if yc > 0 else 0})
@@ -141,6 +146,7 @@ def test_over_range_column_reads_full_scale_and_leaves_the_fit():
     figures = convert.figures(log([(row, INPUTS)]), ["quiet"], list(range(8)), overrange=[4])
     assert figures["overrange_ok"] == 1
     assert figures["error_max_lsb"] < 0.5
+    assert figures["lost_codes"] == 0
     assert figures["codes"] == [LINE[:4] + [1023] + LINE[5:]]
 
 
@@ -181,8 +187,7 @@ def test_crosstalk_leaves_column_0_out_in_both_orders():
 def with_signal(text, col, flags, yf, yc):
     """The log with column col's first signal taking other flags and counts, and the code to match."""
     lines = text.split("\n")
-    at = {conv: next(i for i, line in enumerate(lines) if line.startswith(f"larquant col={col} conv={conv}"))
-          for conv in ("reset", "signal")}
+    at = first_records(lines, col)
     reset = logic_log.parse_line(lines[at["reset"]])
     signal = logic_log.parse_line(lines[at["signal"]])
     signal = logic_log.Conversion(**{**signal.__dict__, "flags": flags, "yf": yf, "yc": yc})
@@ -216,10 +221,3 @@ def test_reset_miss_of_the_signals_path_is_a_lost_code():
     figures = convert.figures(moved, ["quiet"], list(range(8)))
     assert figures["lost_codes"] == 1
     assert figures["reset_misses"] == 1
-
-
-def test_over_range_column_is_not_a_lost_code():
-    row = LINE[:]
-    row[4] = None
-    figures = convert.figures(log([(row, INPUTS)]), ["quiet"], list(range(8)), overrange=[4])
-    assert figures["lost_codes"] == 0

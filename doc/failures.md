@@ -329,29 +329,30 @@ zero right at the edge. Comparator C, a half step lower, did trip. The bench clo
 6 ns and high for 4 ns, so the comparators decide 6 ns after each level change, and S_h (2.2 to
 3.6 ns after the decision) still opens before the next change reaches RAMP_C.
 
-**Signal conversions one level late (open).** With the reset converting, the first convert16 row
+**Signal conversions one level late.** With the reset converting, the first convert16 row
 at tt still took many signal coarse decisions one level late: an input 19.6 counts below level 8
 held level 9. Each late decision moves the fine trip by 64 counts, to the window's end or past it,
 so those inputs read 7 to 10 LSB high or give no code at all. The staircase's slow arrival
 through the DAC and the follower leaves the comparator too little overdrive at the decision; the
-8 spare fine cycles cover only inputs within 8 counts of a level. The fix is in the ramp generator
-(RAMP_C within 0.1 LSB well before the decision) and is not done.
+8 spare fine cycles cover only inputs within 8 counts of a level. RAMP_C's own follower brought its
+arrival forward, and a decision that is still late now trips inside the window (see the late band
+below).
 
 **A RAMP_F head start for the comparator's delay.** The first comparator took about 9 counts to show a
 fine trip in its narrow state, which moved every fine trip towards the window's end. A head start of 8
 cycles for RAMP_F was tried in the sequencer. The reworked comparator decides within a count, so the
 head start was taken out again.
 
-**The new ramp generator cost convert16 its linearity (open).** With RAMP_C's own follower, the
+**The new ramp generator cost convert16 its linearity.** With RAMP_C's own follower, the
 DAC's switches, the cascoded bias sinks, the VREF tap hold and the load-following cancellation,
 convert16 at tt read 210 533 982 7 450 718 909 1021 / 212 533 982 102 336 646 807 990, against 210
 530 980 6 448 716 906 1020 / 211 531 981 101 336 645 804 988 before, and error_max_lsb rose from
 0.85 to 1.45. The pairs either side of the level-9 and level-16 boundaries read one code each, so
 the coarse boundary step is about 1 LSB short, where the ramp bench puts the held levels within 87
 uV of their settled values and VREF within 34 uV. The same run without the cancellation read 1.58,
-and one without the cancellation and the cascodes read 1.57. The cause
-is not traced yet. The fine span was trimmed at typical on the earlier staircase, whose low levels
-held 0.4 to 0.75 mV low, so the trim is the first thing to check.
+and one without the cancellation and the cascodes read 1.57. The level-dependent hold pedestal
+found with the late band (below) put up to 0.8 count of step at each boundary; with the pedestal
+flat, Cx set for unity gain and the trim retuned, convert16 read 0.887 LSB at tt.
 
 **Inputs a few counts below a coarse level lost their code.** The late_band bench at tt, range A,
 read 3 lost codes and 21 order errors: 958.5 and 960.0 LSB below level 16 (the bank tracking to
@@ -370,9 +371,11 @@ the PMOS half's channel charge, which grows with the level. The fixes:
 - The flat pedestal took away a gain error that the old one had offset: convert16 read its codes
   1.6 % high and the 1015 LSB input 1023. Cx is 9.7 um instead of 9.8.
 - RAMP_F rests about 4.3 counts below VREF (the architecture's k0) and leaves that level at count 0,
-  so every fine trip comes 4.3 counts earlier. A capacitor on the integrator's held reference
-  moves from Va to vssr once the sample ends, so the pedestal is a ratio of the reference on both
-  ranges and CDS removes it.
+  so every fine trip comes 4.3 counts earlier. The integrator holds VREF from the end of the
+  sample (a new input of the ramp generator), and a 23 fF capacitor on that held reference then
+  moves from Va to vssr, so the pedestal is a ratio of the reference on both ranges, settles while
+  the integrator is still in reset, and is removed by CDS. The plate returns to Va through about
+  500 kohm once run ends.
 With these, late_band read no lost code and no order error at tt on both ranges, with three rows
 (signoff sim); the latest late trip came at count 65 on range A and 61 on range B. Attempts that
 did not stand:
@@ -384,9 +387,11 @@ did not stand:
 - The pedestal applied at the run edge. The integrator settled the step with about 2 ns, and RAMP_F
   read 0.38 LSB off its line at count 0 (0.15 LSB with twice the amplifier's tail current), against
   0.1. The pedestal is applied while the integrator is still in reset.
-- The reference hold 7.5 ns after the sample's edges, through an RC delay. The pedestal plate's
-  recharge from Va at the next sample then fell on the tap's 8 ns settling point and left the tap
-  1.46 mV low there (105 uV with a 5.5 ns delay).
+- The plate recharged from Va as the next sample started. Through the switch alone, with the hold
+  7.5 ns after the sample's edges, the draw fell on the tap's 8 ns settling point and left the tap
+  1.46 mV low there; with no delay the tap step moved 267 uV against its direction and started
+  0.88 ns after the edge; through 500 kohm the tap still read 154 uV low at 8 ns. The recharge now
+  waits for the end of run.
 - Deciding later in the cycle. With the clock high for 3 ns the block bench's late threshold at
   level 16 fell from about 2.7 to about 1 count on range A, but the C.V.f reference's switched
   capacitor would then settle in a shorter phase, which would tie the fine span to the duty cycle.
