@@ -376,9 +376,10 @@ the PMOS half's channel charge, which grows with the level. The fixes:
   moves from Va to vssr, so the pedestal is a ratio of the reference on both ranges, settles while
   the integrator is still in reset, and is removed by CDS. The plate returns to Va through about
   500 kohm once run ends.
-With these, late_band read no lost code and no order error at tt on both ranges, with three rows
-(signoff sim); the latest late trip came at count 65 on range A and 61 on range B. Attempts that
-did not stand:
+With these, late_band read no lost code at tt on either range, with three rows (signoff sim of
+39bf40f); the latest fine trip of any signal came at count 69 on range A and 68 on range B, inside
+the 76-count window. Range A read no order
+error; range B read 2 (still open, see below). Attempts that did not stand:
 - RAMP_F resting on a reference-string tap 6.25 mV below VREF. The first row after start-up saw
   VREF 11 mV below its later level (the VREF follower's held tap is sampled at the first auto-zero
   before it settles), so the pedestal there was -3.7 mV, the resets of that row tripped 7 (range A)
@@ -524,3 +525,17 @@ calls the measurement's entry point on a run folder with no log.
 
 **A lost reset trip was hidden.** A reset conversion that gave no trip was not counted anywhere in the report.
 measure/convert.py now counts reset_misses and prints them.
+
+**The first rows of a channel bench read higher than the later ones (open).** late_band on range B
+read 2 order errors at tt with no lost code: the first row read about 3.75 LSB above its inputs and
+the third about 2.25, so 963.0 and 966.0 LSB in the first row crossed 964.0 and 966.5 in the third.
+Two one-row reruns (signoff sim deck, first row only) put the third row's inputs first (3.5 LSB
+above) and gave the first row's bank the 985.0 LSB column (3.75 above), so the bank's level does
+not move the codes and the row's place does. The same eight inputs in all three rows, with VREF,
+its held tap and the string's tap saved, read their signal trips 2 counts later in the second row
+than in the first and within one count of the second in the third. The bench starts from the
+operating point, whose string tap sits 6.6 mV below its running level (range B), and VREF's tap is
+held at each row's auto-zero, so VREF was 11 mV low through the first row and 0.5 mV low through
+the second. A 2.1 us warm-up with the logic in reset changed nothing, because no auto-zero comes
+before the first row. Not mended: the string's running level is the ramp_c_hold_error and
+ramp_startup work, and a discarded first row would add a row's CPU to every channel run.
