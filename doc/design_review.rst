@@ -237,8 +237,8 @@ Finding of the third review
      - Covering test
      - Result
    * - 15
-     - Inputs a few counts below a level, decided late, trip past the window.
+     - Inputs just below a level, decided late, trip past the window.
      - serious
-     - Flat hold pedestal, Cx for unity gain, RAMP_F pedestal of 4.3 counts.
+     - Flat hold pedestal, unity gain, RAMP_F 4.3 counts low.
      - ``late_band`` rows
-     - No lost code or order error at tt, both ranges.
+     - No lost code at tt; range B: 2 order errors, first-row start-up (open).

@@ -35,36 +35,37 @@ interpolating TDC of that paper is later work.
 ## Results
 
 Every figure below is from the schematic (leaf cells with junction areas and estimated wire
-loads; no layout is drawn yet), simulated with `set xtrtol=7`. "CI 47d3b40" is `.ci/run`
+loads; no layout is drawn yet), simulated with `set xtrtol=7`. "CI 56f9d8a" is `.ci/run`
 (`signoff run signoff/larquant.toml`) on a clean clone of that commit, whose circuit is the one
-described here, and "sim" is `signoff sim signoff/larquant.toml BENCH --corner tt` on the same
-circuit. The convert16, crosstalk, ramp and comparator figures at tt are the same in both.
+described here.
 
 | specification row | limit | result | run |
 |---|---|---|---|
-| typical_linearity (convert16.error_max_lsb) | 1 LSB | 1.45, unmet | convert16 sim, tt |
-| typical_order (convert16.order_errors) | 0 | 0 on convert16's own inputs; failing in fact, because inputs a few counts below a coarse level are decided one level late and lose their code: late_band reads 3 lost codes and 21 order errors on range A | convert16 sim, tt; late_band sim, tt |
-| typical_conversion_time (convert16.conversion_max_us) | 0.8 us | 0.776, met | convert16 sim, tt |
-| column_power (convert16.column_power_uw) | 80 uW | 77.2, met | convert16 sim, tt |
-| codes of the sixteen inputs | | row 0: 210 533 982 7 450 718 909 1021; row 1: 212 533 982 102 336 646 807 990 | convert16 sim, tt |
+| typical_linearity (convert16.error_max_lsb) | 1 LSB | 0.889, met | convert16, CI 56f9d8a, tt |
+| typical_order (convert16.order_errors) | 0 | 0, met | convert16, CI 56f9d8a, tt |
+| typical_conversion_time (convert16.conversion_max_us) | 0.8 us | 0.776, met | convert16, CI 56f9d8a, tt |
+| column_power (convert16.column_power_uw) | 80 uW | 77.2, met | convert16, CI 56f9d8a, tt |
+| codes of the sixteen inputs | | row 0: 208 528 976 6 445 713 902 1015; row 1: 209 530 977 101 334 641 801 984 | convert16, CI 56f9d8a, tt |
 | the inputs, in LSB of range A | | row 0: 207.5 527.5 975.5 6 444.4 712 902 1015; row 1: 208.5 528.5 976.5 100.3 333.3 640.7 800.2 983.7 | |
-| ramp_c_hold_error (ramp) | 78 uV | 87.4 (tt), 273.3 (ss_cold), 96.3 (ff_hot), unmet | ramp, CI 47d3b40 |
-| ramp_c_excursion (ramp) | 78 uV | 40 at tt, met; 85 (ss_cold) and 153 (ff_hot), unmet | ramp, CI 47d3b40 |
-| ramp_c_start (ramp) | at least 1 ns | 1.08 (tt) and 1.25 (ss_cold), met; 0.983 (ff_hot), unmet | ramp, CI 47d3b40 |
-| vref_hold_error, vref_decision_error (ramp) | 78, 200 uV | 5.2 and 33.8 (tt), 40.8 and 104.3 (ss_cold), 21.7 and 147.6 (ff_hot), met | ramp, CI 47d3b40 |
-| ramp_f_linearity, ramp_f_plate_error (ramp) | 0.1 LSB | at most 0.022 and 0.051 over the three corners, met | ramp, CI 47d3b40 |
-| ramp power (ramp.ramp_power_mw, reported) | about 80 mW | 172.0 | ramp sim, tt |
-| coarse_overdrive (comparator) | 1 mV | 0.94 (range A), 0.25 (range B), met at tt; no figure at ss_cold or ff_hot | comparator, CI 47d3b40 |
-| hold_margin, latch_resolution (comparator) | at least 1 ns, at most 2 ns | 2.14 and 0.69 at tt, met; no figure at ss_cold or ff_hot | comparator, CI 47d3b40 |
-| corner_linearity (convert8.error_max_lsb) | 1.5 LSB | 0.39 (range A) and 0.43 (range B) at tt, met; at ss_cold the reset conversions lose their trips; 62.1 on range A at ff_hot, where the top inputs read 1023, and no figure on range B, where every reset lost a trip | convert8, CI 47d3b40 |
-| corner_conversion_time (convert8.conversion_max_us) | 0.8 us | 0.776 at every corner on both ranges, met | convert8, CI 47d3b40 |
-| ripple_1mhz, ripple_10mhz (convert8, range A) | 1 LSB | 0 and 1 at tt, 1 and 1 at ff_hot; 824 at ss_cold, where the quiet row does not convert | convert8, CI 47d3b40 |
-| range_b_overrange (convert8, range B) | 1 | 1 at every corner, met | convert8, CI 47d3b40 |
-| crosstalk (crosstalk.crosstalk_lsb) | 0.25 LSB | 1, unmet (column 4, just after the plates switch) | crosstalk, CI 47d3b40, tt |
-| coarse_step_sigma (step.step_error_lsb) | 0.3 LSB sigma | 1.21 LSB sigma over the 25 of 30 samples that converted, unmet | step, CI 47d3b40, 30 samples at tt |
-| input_noise (noise.input_noise_uv) | 400 uV | 468.6 to 602.3 (ss_cold), unmet | noise, CI 47d3b40, 85 C |
-| loop_stability (stability.pm_min_deg) | 60 deg | 62.98 (tt), 65.36 (ss_cold), 60.92 (ff_hot), met | stability, CI 47d3b40 |
-| ramp_startup (startup.settle_us) | 2 us | 1.865 (tt), 1.537 (ff_hot), met; 2.966 (ss_cold), unmet | startup, CI 47d3b40 |
+| late_band_lost_codes (late_band.lost_codes, own row) | 0 | 0 on both ranges, met | late_band, CI 56f9d8a, tt |
+| late_band_order (late_band.order_errors, own row) | 0 | 0 on range A, met; 2 on range B, unmet: the first row reads about 1.5 LSB higher than the third as the string leaves its operating point | late_band, CI 56f9d8a, tt |
+| ramp_c_hold_error (ramp) | 78 uV | 87.3 (tt), 273.4 (ss_cold), 96.1 (ff_hot), unmet | ramp, CI 56f9d8a |
+| ramp_c_excursion (ramp) | 78 uV | 40 at tt, met; 85 (ss_cold) and 153 (ff_hot), unmet | ramp, CI 56f9d8a |
+| ramp_c_start (ramp) | at least 1 ns | 1.08 (tt) and 1.25 (ss_cold), met; 0.983 (ff_hot), unmet | ramp, CI 56f9d8a |
+| vref_hold_error, vref_decision_error (ramp) | 78, 200 uV | 5.2 and 33.6 (tt), 40.7 and 104.3 (ss_cold), 21.8 and 147.6 (ff_hot), met | ramp, CI 56f9d8a |
+| ramp_f_linearity, ramp_f_plate_error (ramp) | 0.1 LSB | at most 0.016 and 0.056 over the three corners, met | ramp, CI 56f9d8a |
+| ramp power (ramp.ramp_power_mw, reported) | about 80 mW | 172.0 (tt), 147.0 (ss_cold), 197.1 (ff_hot) | ramp, CI 56f9d8a |
+| coarse_overdrive (comparator) | 1 mV | 0.94 at tt (range A), met; no figure at ss_cold or ff_hot | comparator, CI 56f9d8a |
+| hold_margin, latch_resolution (comparator) | at least 1 ns, at most 2 ns | 2.14 and 0.69 at tt, met; no figure at ss_cold or ff_hot | comparator, CI 56f9d8a |
+| corner_linearity (convert8.error_max_lsb) | 1.5 LSB | 0.58 (range A) and 1.04 (range B) at tt, met; at ss_cold the reset conversions lose their trips; 57.4 on range A at ff_hot, where the top inputs read 1023, and no figure on range B, where every reset lost a trip | convert8, CI 56f9d8a |
+| corner_conversion_time (convert8.conversion_max_us) | 0.8 us | 0.776 at every corner on both ranges, met | convert8, CI 56f9d8a |
+| ripple_1mhz, ripple_10mhz (convert8, range A) | 1 LSB | 1 and 1 at tt and at ff_hot, met; 890 at ss_cold, where the quiet row does not convert | convert8, CI 56f9d8a |
+| range_b_overrange (convert8, range B) | 1 | 1 at every corner, met | convert8, CI 56f9d8a |
+| crosstalk (crosstalk.crosstalk_lsb) | 0.25 LSB | 1, unmet (columns 2, 4 and 6; column 4 trips just after the plates switch) | crosstalk, CI 56f9d8a, tt |
+| coarse_step_sigma (step.step_error_lsb) | 0.3 LSB sigma | no figure: sample 14 had no C trip in its high column's reset; 2.71 LSB sample sigma over the other 29, computed from the run folders; unmet | step, CI 56f9d8a, 30 samples at tt |
+| input_noise (noise.input_noise_uv) | 400 uV | 466.9 (tt) to 599.6 (ss_cold), unmet | noise, CI 56f9d8a, 85 C |
+| loop_stability (stability.pm_min_deg) | 60 deg | 62.98 (tt), 65.36 (ss_cold), 60.92 (ff_hot), met | stability, CI 56f9d8a |
+| ramp_startup (startup.settle_us) | 2 us | 1.845 (tt), 1.537 (ff_hot), met; 2.966 (ss_cold), unmet | startup, CI 56f9d8a |
 | model rows, logic bench, reset test and flow | | not built | |
 
 Unmet rows and every part not yet built are listed with their reasons in `signoff/pending`, which CI
@@ -73,7 +74,7 @@ way in `doc/failures.md`.
 
 ## How the benches run the channel
 
-The channel decks (`benches/make_decks.py` writes convert16, convert8 and crosstalk) put the eight
+The channel decks (`benches/make_decks.py` writes convert16, convert8, crosstalk and late_band) put the eight
 columns, the ramp generator and a lumped bank for the other 248 columns on shared ramps, with the
 SystemVerilog logic in the loop through ngspice's d_cosim (Icarus). The bench pixel is a 5 V source
 follower on 2.8 V with a 2 pF column line, the clock enters through 50 ohm with 100 ps edges, and
@@ -85,6 +86,12 @@ every supply has a source resistance. A few choices of the benches need to be kn
 | the clock is low for 6 ns and high for 4 ns | the staircase needs about 5 ns through the DAC and its follower before the comparators decide |
 | the pixel transfers at count 62 of the reset conversion | the column line can fall 0.8 V (5 uA into 2 pF) and settle before the signal sample ends |
 | `.options klu` and `set xtrtol=7` (the configuration's [spice] init) | ngspice's analog tolerances; with XSPICE devices ngspice would force trtol to 1, which costs 1.4 times the CPU. At trtol 7 a reltol of 3e-3 made the fine trips chatter (doc/failures.md) |
+
+The first row of each channel bench converts while the reference string is still leaving its
+operating point: VREF's tap, held at each row's auto-zero, is 11 mV low through the first row and
+0.5 mV low through the second (range B), and the same inputs read higher in the first
+row than in the third (1.25 to 1.5 LSB, late_band and two one-row reruns of it at tt on range B,
+signoff sim; doc/failures.md). The benches keep that first row.
 
 A row is 219 cycles: auto-zero and sampling (cycles 0 to 22), the reset conversion (from cycle 26,
 code ready 79 cycles later), the pixel transfer and signal sample (104 to 138) and the signal
@@ -120,22 +127,24 @@ benches against the locked limits of the specification. Its last line is the ver
 
 ## Bench CPU
 
-Wall time of each run in the CI run of commit 47d3b40 on 8 cores, one thread a run, with `set
+Wall time of each run in the CI run of commit 56f9d8a on 8 cores, one thread a run, with `set
 xtrtol=7`, taken from the run folders' file times. Each run shared the machine with up to seven
 others.
 
 | bench | simulated | time a run |
 |---|---|---|
-| convert16 | 100 ns warm-up and two rows of 219 cycles, 4.7 us | 1538 s at tt |
-| convert8 | range A 6.9 us, range B 2.5 us | range A 2171 to 2298 s, range B 769 to 826 s, a corner |
-| crosstalk | 4.7 us | 1545 s at tt |
-| step | 2.2 us, two columns and bench ramps, per sample | about 62 to 68 s (30 samples at tt) |
-| ramp | 2.4 us, one conversion into the 256-column bank, then each level held | 494 to 530 s a corner |
-| comparator | threshold searches and the latch probe, one column | 297 to 347 s a corner |
-| startup | 3 us from power-up | 217 to 230 s a corner |
-| noise, stability | .noise and .ac | 4 to 6 s a corner |
+| convert16 | 100 ns warm-up and two rows of 219 cycles, 4.7 us | 2112 s at tt |
+| convert8 | range A 6.9 us, range B 2.5 us | 1035 to 3109 s over the six runs; range A sets the top |
+| late_band | 100 ns warm-up and three rows, 6.7 us | 3126 and 3148 s at tt (ranges A and B) |
+| crosstalk | 4.7 us | 2145 s at tt |
+| step | 2.2 us, two columns and bench ramps, per sample | 67 to 97 s (30 samples at tt) |
+| ramp | 2.4 us, one conversion into the 256-column bank, then each level held | 749 to 828 s a corner |
+| comparator | threshold searches and the latch probe, one column | 328 to 397 s a corner |
+| startup | 3 us from power-up | 306 to 329 s a corner |
+| noise, stability | .noise and .ac | 5 to 8 s a corner |
 
-The whole `.ci/run` of commit 47d3b40 on a clean clone took 44 minutes on an otherwise idle
-machine (signoff run 44 minutes, its spec group 2637 s), within the 60 allowed but above the 30
-aimed at. Runs of commit c6aa2ab took 50 and 64 minutes. The range A runs of convert8 set the
-critical path (cpu_budget in signoff/pending).
+The whole `.ci/run` of commit 56f9d8a on a clean clone took 81 minutes on an otherwise idle
+machine (signoff run 80 minutes, its spec group 4824 s), over the 60 allowed (cpu_budget in
+signoff/pending). In that run signoff started the runs of the project's own rows after those of the locked
+rows, so the late_band runs started 24 and 29 minutes in and ended last. The run of 47d3b40, before
+late_band, took 44 minutes.

@@ -378,8 +378,8 @@ the PMOS half's channel charge, which grows with the level. The fixes:
   500 kohm once run ends.
 With these, late_band read no lost code at tt on either range, with three rows (signoff sim of
 39bf40f); the latest fine trip of any signal came at count 69 on range A and 68 on range B, inside
-the 76-count window. Range A read no order
-error; range B read 2 (still open, see below). Attempts that did not stand:
+the 76-count window. Range A read no order error; range B read 2 (still open, see below). Attempts
+that did not stand:
 - RAMP_F resting on a reference-string tap 6.25 mV below VREF. The first row after start-up saw
   VREF 11 mV below its later level (the VREF follower's held tap is sampled at the first auto-zero
   before it settles), so the pedestal there was -3.7 mV, the resets of that row tripped 7 (range A)
@@ -539,3 +539,15 @@ held at each row's auto-zero, so VREF was 11 mV low through the first row and 0.
 the second. A 2.1 us warm-up with the logic in reset changed nothing, because no auto-zero comes
 before the first row. Not mended: the string's running level is the ramp_c_hold_error and
 ramp_startup work, and a discarded first row would add a row's CPU to every channel run.
+
+**The late band pushed CI past its hour (open).** The CI run of 56f9d8a on a clean clone took 81
+minutes against 60 (44 for 47d3b40). The two late_band runs (three rows, 6.7 us each) were started
+24 and 29 minutes in, after the runs of the locked rows, and took 52 minutes with all eight cores
+busy; they ended last. Rows can't be split over runs without losing the first-row shift that
+late_band_order shows on range B, so no cut was made yet.
+
+**The step bench's input placement was left behind (open).** The step bench puts its two inputs 6
+LSB either side of the level-16 boundary from the core's k (0.558) and the column's gain (0.991),
+both measured before the half-size hold dummies and the 9.7 um Cx. They were not re-measured, and
+in the CI run of 56f9d8a sample 14's high column lost its reset's C trip and the other 29 samples
+read 2.71 LSB sigma (1.21 over 25 before); the two may be linked, which is not checked.
