@@ -89,9 +89,9 @@ every supply has a source resistance. A few choices of the benches need to be kn
 
 The first row of each channel bench converts while the reference string is still leaving its
 operating point: VREF's tap, held at each row's auto-zero, is 11 mV low through the first row and
-0.5 mV low through the second (range B), and the same inputs read higher in the first
-row than in the third (1.25 to 1.5 LSB, late_band and two one-row reruns of it at tt on range B,
-signoff sim; doc/failures.md). The benches keep that first row.
+0.5 mV low through the second (range B), and the same inputs read 1.25 LSB higher in the first
+row than in the third (late_band and a one-row rerun of it at tt on range B, signoff sim of the
+schematic; doc/failures.md). The benches keep that first row.
 
 A row is 219 cycles: auto-zero and sampling (cycles 0 to 22), the reset conversion (from cycle 26,
 code ready 79 cycles later), the pixel transfer and signal sample (104 to 138) and the signal
@@ -145,6 +145,6 @@ others.
 
 The whole `.ci/run` of commit 56f9d8a on a clean clone took 81 minutes on an otherwise idle
 machine (signoff run 80 minutes, its spec group 4824 s), over the 60 allowed (cpu_budget in
-signoff/pending). In that run signoff started the runs of the project's own rows after those of the locked
-rows, so the late_band runs started 24 and 29 minutes in and ended last. The run of 47d3b40, before
-late_band, took 44 minutes.
+signoff/pending). In that run signoff started the runs of the project's own rows after those of
+the locked rows, so the late_band runs started 24 and 29 minutes in and ended last. The run of
+47d3b40, before late_band, took 44 minutes.
