@@ -17,7 +17,7 @@ LINT_SCRIPT = read_slang $(LOGIC_SOURCES) --top larquant_logic; \
 	select -assert-none t:$$_DLATCH* t:$$_SR_*; \
 	stat
 
-.PHONY: setup rtl lint decks test convert16 signoff convert8 crosstalk late_band
+.PHONY: setup rtl lint decks test convert16 signoff convert8 crosstalk late_band linearity16 hold_levels
 
 PYTHON ?= python3
 
@@ -61,7 +61,8 @@ signoff: setup rtl
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; done
 
-# The channel benches of the corner, crosstalk and late-band rows alone, as signoff runs them
+# The channel benches of the corner, crosstalk, late-band and level-linearity rows, and the hold
+# stage's sweep over the levels, alone, as signoff runs them
 convert8: setup rtl
 	signoff sim signoff/larquant.toml convert8
 
@@ -70,3 +71,9 @@ crosstalk: setup rtl
 
 late_band: setup rtl
 	signoff sim signoff/larquant.toml late_band
+
+linearity16: setup rtl
+	signoff sim signoff/larquant.toml linearity16
+
+hold_levels: setup
+	signoff sim signoff/larquant.toml hold_levels

@@ -1,4 +1,4 @@
-"""Writes the channel decks (convert16, convert8, crosstalk): the same channel with other inputs and rows.
+"""Writes the channel decks (convert16, convert8, crosstalk, late_band, linearity16): the same channel with other inputs and rows.
 
     python3 benches/make_decks.py          rewrite the decks in benches/
     python3 benches/make_decks.py DIR      write them into DIR
@@ -29,6 +29,15 @@ LATE_BAND = [
     [957.0, 958.5, 960.0, 961.5, 963.0, 964.5, 966.0, 967.5],
     [15.4, 700.6, 707.0, 710.0, 712.5, 714.5, 716.5, 718.5],
     [985.0, 964.0, 966.5, 969.0, 971.5, 974.0, 976.5, 979.0],
+]
+
+# Sixteen inputs on range A: boundary pairs at levels 1, 4, 9 and 16, inputs in the takeover
+# zones of intervals 10, 11, 12 and 16 (576.4, 585.2, 700.7, 960.3 LSB) and both ends. Their fine
+# counts spread over the whole window at levels 1 to 17, so the codes show whether the hold's
+# k or pedestal depends on the level that H holds; the reset always holds level 1.
+LINEARITY16 = [
+    [3.0, 207.5, 527.5, 576.4, 800.2, 960.3, 975.5, 1010.6],
+    [15.5, 16.5, 208.5, 528.5, 585.2, 700.7, 900.4, 976.5],
 ]
 
 # No coarse decision comes above the top level's boundary. Range B's over-range input is
@@ -76,9 +85,15 @@ def brightest(rows, range_b):
     return max((col for col in range(8) if top(col) < TOP_BOUNDARY), key=top)
 
 
-def bank(column):
-    return ["", f"* lumped bank of the other 248 columns, switching with column {column}",
-            f"xbank hold{column} az ramp_c ramp_f vref vrefc vx vdda 0 bank"]
+def bank(column, dark=None):
+    """The lumped bank switches with column; with dark, follow_dark = 1 moves it onto that column."""
+    if dark is None:
+        return ["", f"* lumped bank of the other 248 columns, switching with column {column}",
+                f"xbank hold{column} az ramp_c ramp_f vref vrefc vx vdda 0 bank"]
+    return ["", f"* lumped bank of the other 248 columns, switching with column {column}, or with column {dark}",
+            "* when follow_dark is 1", ".param follow_dark=0",
+            f"bfollow bank_hold 0 V='follow_dark*v(hold{dark}) + (1 - follow_dark)*v(hold{column})'",
+            "xbank bank_hold az ramp_c ramp_f vref vrefc vx vdda 0 bank"]
 
 
 def pixel_sources(rows):
@@ -130,7 +145,7 @@ def measures(rows, shorter, power):
     return lines
 
 
-def deck(title, note, inputs, kinds, rows_b=None, follow=None, power=False):
+def deck(title, note, inputs, kinds, rows_b=None, follow=None, power=False, dark=None):
     """inputs: per row, eight inputs in LSB (or (range A list, range B list) pairs per row).
 
     The bank follows column follow, or else the brightest column that converts on range A."""
@@ -147,7 +162,7 @@ def deck(title, note, inputs, kinds, rows_b=None, follow=None, power=False):
     column = follow if follow is not None else brightest(entries, 0)
     if rows_b is not None and brightest(entries, 1) != column:
         raise ValueError("the bank must follow the brightest column on both ranges")
-    lines += bank(column)
+    lines += bank(column, dark)
     lines += pixel_sources(names)
     lines += ripple_source(kinds)
     stop = len(kinds) if rows_b is None else f"(range_b ? {rows_b} : {len(kinds)})"
@@ -182,7 +197,10 @@ def decks():
     late_band = deck("Larquant late_band: inputs a few counts below levels 16 and 12, three rows of eight columns",
                      "* the bank follows column 0: it tracks to the top in rows 0 and 2 and holds at level 1 in row 1",
                      LATE_BAND, ["quiet"] * len(LATE_BAND), follow=0)
-    return {"convert16.sp": convert16, "convert8.sp": convert8, "crosstalk.sp": crosstalk, "late_band.sp": late_band}
+    linearity16 = deck("Larquant linearity16: sixteen inputs on range A at levels 1 to 17, two rows of eight columns",
+                       "* boundary pairs at levels 1, 4, 9 and 16, takeover inputs at levels 10 to 16, both ends",
+                       LINEARITY16, ["quiet", "quiet"], dark=0)
+    return {"linearity16.sp": linearity16, "convert16.sp": convert16, "convert8.sp": convert8, "crosstalk.sp": crosstalk, "late_band.sp": late_band}
 
 
 if __name__ == "__main__":

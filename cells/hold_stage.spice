@@ -43,9 +43,11 @@ xm23 ramp_c track h vssa sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.
 xm24 ramp_c track_n h vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * dummies on H, switched the other way
-* Each is half its switch, so the pedestal stays flat across the levels. Smaller ones let it
-* rise about 10 counts at X from level 1 to 16, which pushed late fine trips past the window.
-* The PMOS dummy adds about 2 % to C_H above 0.75 V, which the integrator's trim takes up.
+* Each is half its switch. Smaller ones let the pedestal rise about 10 counts at X from level 1
+* to 16, which pushed late fine trips past the window. With these it moves by 0.1 count from one
+* level to the next up to level 9, and rises 1.5 counts from level 9 to 17 (benches/hold_levels.sp).
+* The PMOS dummy's channel forms between about 0.6 and 1 V and adds 2 % to C_H, so k falls
+* from level 1 to level 10; the integrator's trim takes up one k, and the rest stays an error.
 xm27 h track_n h vssa sky130_fd_pr__nfet_01v8_lvt w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 xm28 h track h vdda sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
@@ -54,7 +56,8 @@ xm25 vref slow b vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xm26 ramp_f fine b vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Cc 169 fF, Ch 117 fF
-* k = Ch / C_H is 0.556 at level 0 and 0.545 above 1 V at tt, with the switch and its dummies.
+* k = Ch / C_H is 0.5605 at level 1 and 0.5501 from level 10 up at tt, with 20 fF on X
+* (benches/hold_levels.sp).
 xc1 h sum sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 xc2 h b sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 

@@ -223,8 +223,8 @@ are about timing, the shared lines' budgets and CPU.
      - In place: ``measure/convert.py`` reads each input from the column's voltage when S_col
        opens (``reset_rN_cM`` and ``signal_rN_cM`` measures of the channel decks).
 
-Finding of the third review
----------------------------
+Findings of the third review
+----------------------------
 
 .. list-table::
    :header-rows: 1
@@ -239,6 +239,12 @@ Finding of the third review
    * - 15
      - Inputs just below a level, decided late, trip past the window.
      - serious
-     - Flat hold pedestal, unity gain, RAMP_F 4.3 counts low.
+     - Half-size hold dummies, unity gain, RAMP_F 4.3 counts low.
      - ``late_band`` rows
      - No lost code at tt; range B: 2 order errors, first-row start-up (open).
+   * - 16
+     - k and the hold pedestal depend on the held level; CDS can't remove it.
+     - serious
+     - Open: a 5 V switch to VDDR flattened both, but read level-1 signals low.
+     - ``level_linearity``, ``hold_levels`` rows
+     - Unmet: k spread 2.05 %, pedestal step 0.44 LSB.

@@ -41,7 +41,10 @@ described here.
 
 | specification row | limit | result | run |
 |---|---|---|---|
-| typical_linearity (convert16.error_max_lsb) | 1 LSB | 0.889, met | convert16, CI 56f9d8a, tt |
+| typical_linearity (convert16.error_max_lsb) | 1 LSB | 0.889 on convert16's inputs, so the row reads met; the typical linearity fails at tt on sixteen inputs at levels 1 to 17: 1.60 LSB in the convert16 deck with its rows replaced, 1.42 with the bank on column 0 (see level_linearity) | convert16, CI 56f9d8a, tt; the 1.60 and 1.42 from channel runs of the same schematic before linearity16 |
+| level_linearity (linearity16.error_max_lsb, own row) | 1 LSB | unmet (figures above); the bench's own figure comes from CI | linearity16, tt, bank on the brightest column and on column 0 |
+| hold_pedestal_step (hold_levels, own row) | 0.2 LSB | range A: 0.350 (tt), 0.436 (ss_cold), 0.328 (ff_hot), unmet; range B: at most 0.068, met | hold_levels, signoff sim of the schematic |
+| hold_k_spread (hold_levels, own row) | 0.4 % | 2.05 (tt), 1.98 (ss_cold), 1.43 (ff_hot) on range A, 1.90 to 1.20 on range B, unmet | hold_levels, signoff sim of the schematic |
 | typical_order (convert16.order_errors) | 0 | 0, met | convert16, CI 56f9d8a, tt |
 | typical_conversion_time (convert16.conversion_max_us) | 0.8 us | 0.776, met | convert16, CI 56f9d8a, tt |
 | column_power (convert16.column_power_uw) | 80 uW | 77.2, met | convert16, CI 56f9d8a, tt |
@@ -74,7 +77,7 @@ way in `doc/failures.md`.
 
 ## How the benches run the channel
 
-The channel decks (`benches/make_decks.py` writes convert16, convert8, crosstalk and late_band) put the eight
+The channel decks (`benches/make_decks.py` writes convert16, convert8, crosstalk, late_band and linearity16) put the eight
 columns, the ramp generator and a lumped bank for the other 248 columns on shared ramps, with the
 SystemVerilog logic in the loop through ngspice's d_cosim (Icarus). The bench pixel is a 5 V source
 follower on 2.8 V with a 2 pF column line, the clock enters through 50 ohm with 100 ps edges, and
@@ -106,7 +109,7 @@ make convert16     # the main job: sixteen inputs through the whole channel at t
 make test          # the project's tests (pytest: measurements, logic in Icarus, generated files)
 ```
 
-`make convert8`, `make crosstalk` and `make late_band` run those channel benches alone, at the corners and ranges that `signoff run` gives them.
+`make convert8`, `make crosstalk`, `make late_band` and `make linearity16` run those channel benches alone, and `make hold_levels` the hold stage's sweep over the levels, at the corners and ranges that `signoff run` gives them.
 `make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does
 (`.ci/run`). `signoff` is a tool that the project needs and does not contain: it judges the
 benches against the locked limits of the specification. Its last line is the verdict, and only
@@ -119,7 +122,7 @@ benches against the locked limits of the specification. Its last line is the ver
 |---|---|
 | cells/ | one SPICE subcircuit a block (staircase_dac.spice is written by staircase_dac.py) |
 | rtl/ | sequencer, column logic, top level, and the d_cosim wrapper for ngspice |
-| benches/ | ngspice decks (the channel decks are written by make_decks.py), block benches in blocks/ (these take the kit's corner header from whoever runs them) |
+| benches/ | ngspice decks (the channel decks are written by make_decks.py; hold_levels.sp sweeps the hold stage over the levels), block benches in blocks/ (these take the kit's corner header from whoever runs them) |
 | measure/ | Python measurements: code assembly, straight-line fit, order, conversion time, power, ripple, noise |
 | signoff/ | the configuration, the copy of the locked limits, and the pending list |
 | tests/ | pytest tests, cases/ (made here), faults/ (planted bugs) |

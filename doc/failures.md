@@ -354,6 +354,40 @@ and one without the cancellation and the cascodes read 1.57. The level-dependent
 found with the late band (below) put up to 0.8 count of step at each boundary; with the pedestal
 flat, Cx set for unity gain and the trim retuned, convert16 read 0.887 LSB at tt.
 
+**The hold's k and pedestal depend on the level (open).** Sixteen inputs at levels 1 to 17 (boundary
+pairs at levels 1, 4, 9 and 16, takeover inputs at levels 10 to 16) read 0.85 to 2.09 LSB from
+their line at tt, range A, in channel runs made before the linearity16 bench (1.60 in the convert16
+deck with its rows replaced, rows A then B), while convert16 read 0.889. benches/hold_levels.sp
+(the sampling network and hold stage, 20 fF on X, RAMP_C held at each level) showed the cause on the 1.8 V transmission gate
+with half-size LVT dummies: k = Ch / C_H fell from 0.5605 at level 1 to 0.5501 above level 10 as the
+PMOS dummy's channel formed (1.9 %), and the pedestal rose by 1.5 counts from level 9 to 17. The
+reset always holds level 1, so CDS removes neither. Attempts, in that bench at tt unless named:
+1. A regular-Vt PMOS switch, 3/0.15 with a 1.5/0.15 dummy: pedestal within 0.35 counts, k still
+   0.8 % apart; at ss_cold H was 24 mV short of a 50 mV step 4 ns after it at levels 7 to 11
+   (7.4 mV with the LVT switch). A 1/0.15 switch brought k to 0.12 % and settled slower still.
+2. A 5 V NMOS switch whose gate swings to VDDR through a level shifter, with a 5 V dummy that stays
+   inverted at every level, and no PMOS: k flat within 0.27 % with a 4/0.5 switch, but the
+   pedestal steps changed from 0.73 to 0.27 counts between level 0 and 17 at every dummy width
+   tried (0.51 to 0.19 with a faster gate edge), because the share of the switch's channel charge
+   that stays on H changes with the overdrive. A 2/0.5 switch with a 0.8/0.5 dummy gave steps of
+   at most 0.06 counts and k within 0.12 % at tt, ss_cold and ff_hot on both ranges.
+3. In the ramp bench that switch made RAMP_C jump 2.5 mV against the return step, when the 256
+   gates rise together at the release (40 uV with the transmission gate). A 1/0.5 dummy on the
+   RAMP_C side, switched like the H dummy, leaves 0.1 to 0.35 fC a column at either edge (4.6 fC
+   without it) at tt, ss_cold and ff_hot.
+4. In the channel at tt the first version of 2 read convert16 at 2.56 LSB and linearity16 at 1.59
+   and 1.83 LSB: low inputs read 4 to 5 counts low. The dummy turned on only once the shifter's
+   weak PMOS lifted its gate, so H dipped 20 mV for half a nanosecond at the hold, and the plate B
+   left VREF during that dip; the charge left on Ch then depended on the hold edge's shape, which
+   differs between a column's reset and signal holds.
+5. With the dummy gate driven by an inverter from the switch gate and a longer slow path for the
+   plate, the channel at tt read every input within a count except those held at level 1 and 5:
+   3.76 LSB read -1 and 208.3 read 206 (convert16 and linearity16, bank on either column), while
+   the resets at level 1 all read alike. The comparator bench's coarse_overdrive also rose from
+   0.94 to 1.06 mV. The cause of the level-1 error was not found in the time, so the transmission
+   gate stays and the 5 V switch is not adopted. Both hold rows and level_linearity stay
+   unmet with the figures of the transmission gate.
+
 **Inputs a few counts below a coarse level lost their code.** The late_band bench at tt, range A,
 read 3 lost codes and 21 order errors: 958.5 and 960.0 LSB below level 16 (the bank tracking to
 level 17 with the 957.0 column) and 704.0 LSB below level 12 (the bank held at level 1) were decided
