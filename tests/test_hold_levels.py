@@ -1,14 +1,17 @@
 """Known answers for benches/hold_levels.sp, run by ngspice on ideal stand-in cells."""
 
-import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from measure.convert import printed_values
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "hold_levels.sp"
+# one pedestal step of the stand-in cells: 64 * 1 fF * 20 mV / (100 fF * 0.05 / 0.549 V)
+UNIT = 64 * 1e-15 * 0.02 / (100e-15 * 0.05 / 0.549)
 
 
 def run(tmp_path, cells, bow=0):
@@ -22,20 +25,15 @@ def run(tmp_path, cells, bow=0):
     deck = [lines[0], ".param vdd=1.8", f".include {ROOT / 'tests' / 'cases' / cells}", f".param bow={bow}"] + body
     (tmp_path / "run.sp").write_text("\n".join(deck) + "\n")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    values = {}
-    for line in done.stdout.splitlines():
-        match = re.match(r"^(hold_\w+) = (\S+)$", line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
+    values = {name: value for name, value in printed_values(done.stdout).items() if name.startswith("hold_")}
     return values, done.stdout
 
 
 def test_known_pedestal_and_flat_k(tmp_path):
     values, _ = run(tmp_path, "hold_levels_ideal_cells.spice")
-    # 64 * 1 fF * 20 mV / (100 fF * 0.05 / 0.549 V) per level, over 17 level steps
-    step = 64 * 1e-15 * 0.02 / (100e-15 * 0.05 / 0.549)
-    assert values["hold_pedestal_step_max_lsb"] == pytest.approx(step, rel=0.03)
-    assert values["hold_pedestal_spread_lsb"] == pytest.approx(17 * step, rel=0.03)
+    # one UNIT per level, over 17 level steps
+    assert values["hold_pedestal_step_max_lsb"] == pytest.approx(UNIT, rel=0.03)
+    assert values["hold_pedestal_spread_lsb"] == pytest.approx(17 * UNIT, rel=0.03)
     assert values["hold_k_spread_pct"] < 0.01
     # k = Ch / C_H with linear capacitors: the same at both ends, and below 100 / (100 + 1)
     assert values["hold_k_level1"] == pytest.approx(values["hold_k_level17"], rel=1e-4)
@@ -46,8 +44,7 @@ def test_known_pedestal_and_flat_k(tmp_path):
 def test_worst_step_in_either_order(tmp_path, bow, worst):
     """Steps of 1 + bow * (2n + 1) units: the worst is the last one, or the first one."""
     values, _ = run(tmp_path, "hold_levels_ideal_cells.spice", bow)
-    unit = 64 * 1e-15 * 0.02 / (100e-15 * 0.05 / 0.549)
-    assert values["hold_pedestal_step_max_lsb"] == pytest.approx(worst * unit, rel=0.03)
+    assert values["hold_pedestal_step_max_lsb"] == pytest.approx(worst * UNIT, rel=0.03)
 
 
 def test_no_fine_ramp_prints_no_figure(tmp_path):
