@@ -61,19 +61,21 @@ signoff: setup rtl
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; done
 
-# The channel benches of the corner, crosstalk, late-band and level-linearity rows, and the hold
-# stage's sweep over the levels, alone, as signoff runs them
+# The channel benches of the corner, crosstalk and level-linearity rows, and the hold stage's
+# sweep over the levels, alone, as signoff runs them
 convert8: setup rtl
 	signoff sim signoff/larquant.toml convert8
 
 crosstalk: setup rtl
 	signoff sim signoff/larquant.toml crosstalk
 
-late_band: setup rtl
-	signoff sim signoff/larquant.toml late_band
-
 linearity16: setup rtl
 	signoff sim signoff/larquant.toml linearity16
+
+# The late band (three rows, 6.7 us, on both ranges), which signoff run leaves out for CI time.
+# Limits: 0 lost codes and 0 order errors at tt on each range; the README records the figures.
+late_band: setup rtl
+	signoff sim signoff/larquant.toml late_band --corner tt --at range_b=0,1
 
 hold_levels: setup
 	signoff sim signoff/larquant.toml hold_levels

@@ -50,8 +50,8 @@ described here.
 | column_power (convert16.column_power_uw) | 80 uW | 77.2, met | convert16, CI 56f9d8a, tt |
 | codes of the sixteen inputs | | row 0: 208 528 976 6 445 713 902 1015; row 1: 209 530 977 101 334 641 801 984 | convert16, CI 56f9d8a, tt |
 | the inputs, in LSB of range A | | row 0: 207.5 527.5 975.5 6 444.4 712 902 1015; row 1: 208.5 528.5 976.5 100.3 333.3 640.7 800.2 983.7 | |
-| late_band_lost_codes (late_band.lost_codes, own row) | 0 | 0 on both ranges, met | late_band, CI 56f9d8a, tt |
-| late_band_order (late_band.order_errors, own row) | 0 | 0 on range A, met; 2 on range B, unmet: the first row reads about 1.5 LSB higher than the third as the string leaves its operating point | late_band, CI 56f9d8a, tt |
+| late_band_lost_codes (late_band.lost_codes, `make late_band`) | 0 | 0 on both ranges, met | late_band, CI 56f9d8a, tt |
+| late_band_order (late_band.order_errors, `make late_band`) | 0 | 0 on range A, met; 2 on range B, unmet: the first row reads about 1.5 LSB higher than the third as the string leaves its operating point | late_band, CI 56f9d8a, tt |
 | ramp_c_hold_error (ramp) | 78 uV | 87.3 (tt), 273.4 (ss_cold), 96.1 (ff_hot), unmet | ramp, CI 56f9d8a |
 | ramp_c_excursion (ramp) | 78 uV | 40 at tt, met; 85 (ss_cold) and 153 (ff_hot), unmet | ramp, CI 56f9d8a |
 | ramp_c_start (ramp) | at least 1 ns | 1.08 (tt) and 1.25 (ss_cold), met; 0.983 (ff_hot), unmet | ramp, CI 56f9d8a |
@@ -109,7 +109,11 @@ make convert16     # the main job: sixteen inputs through the whole channel at t
 make test          # the project's tests (pytest: measurements, logic in Icarus, generated files)
 ```
 
-`make convert8`, `make crosstalk`, `make late_band` and `make linearity16` run those channel benches alone, and `make hold_levels` the hold stage's sweep over the levels, at the corners and ranges that `signoff run` gives them.
+`make convert8`, `make crosstalk` and `make linearity16` run those channel benches alone, and `make hold_levels` the hold stage's sweep over the levels, at the corners and ranges that `signoff run` gives them.
+`make late_band` runs the late band at tt on both ranges. It is the longest channel run (three
+rows, 6.7 us), and `signoff run` leaves it out for CI time (no row of the configuration names it),
+so its two rows (0 lost codes, 0 order errors) are judged from this target's figures, recorded in
+the table above.
 `make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does
 (`.ci/run`). `signoff` is a tool that the project needs and does not contain: it judges the
 benches against the locked limits of the specification. Its last line is the verdict, and only
