@@ -240,11 +240,11 @@ Findings of the third review
      - Inputs just below a level, decided late, trip past the window.
      - serious
      - Half-size hold dummies, unity gain, RAMP_F 4.3 counts low.
-     - ``late_band`` rows
+     - ``make late_band`` (outside ``signoff run``)
      - No lost code at tt; range B: 2 order errors, first-row start-up (open).
    * - 16
      - k and the hold pedestal depend on the held level; CDS can't remove it.
      - serious
-     - Open: a 5 V switch to VDDR flattened both, but read level-1 signals low.
+     - Open: a 5 V switch to VDDR flattened both, but missed coarse_overdrive and linearity.
      - ``level_linearity``, ``hold_levels`` rows
-     - Unmet: k spread 2.05 %, pedestal step 0.44 LSB.
+     - Unmet: 1.60 LSB; k spread 2.05 %, pedestal step 0.44 LSB.

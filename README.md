@@ -41,8 +41,8 @@ described here.
 
 | specification row | limit | result | run |
 |---|---|---|---|
-| typical_linearity (convert16.error_max_lsb) | 1 LSB | 0.889 on convert16's inputs, so the row reads met; the typical linearity fails at tt on sixteen inputs at levels 1 to 17: 1.60 LSB in the convert16 deck with its rows replaced, 1.42 with the bank on column 0 (see level_linearity) | convert16, CI 56f9d8a, tt; the 1.60 and 1.42 from channel runs of the same schematic before linearity16 |
-| level_linearity (linearity16.error_max_lsb, own row) | 1 LSB | unmet (figures above); the bench's own figure comes from CI | linearity16, tt, bank on the brightest column and on column 0 |
+| typical_linearity (convert16.error_max_lsb) | 1 LSB | 0.889 on convert16's inputs, so the row reads met; the typical linearity fails at tt on sixteen inputs at levels 1 to 17: 1.60 LSB with the bank on the brightest column and 1.27 with it on column 0 (level_linearity) | convert16, CI 56f9d8a, tt; linearity16, signoff sim at tt of commit dbdada7's schematic |
+| level_linearity (linearity16.error_max_lsb, own row) | 1 LSB | 1.596 (bank on the brightest column; codes 3 208 529 577 801 960 976 1011 and 16 17 209 530 586 703 901 977) and 1.274 (bank on column 0), unmet; 0 order errors, 0.776 us | linearity16, signoff sim at tt of commit dbdada7's schematic |
 | hold_pedestal_step (hold_levels, own row) | 0.2 LSB | range A: 0.350 (tt), 0.436 (ss_cold), 0.328 (ff_hot), unmet; range B: at most 0.068, met | hold_levels, signoff sim of the schematic |
 | hold_k_spread (hold_levels, own row) | 0.4 % | 2.05 (tt), 1.98 (ss_cold), 1.43 (ff_hot) on range A, 1.90 to 1.20 on range B, unmet | hold_levels, signoff sim of the schematic |
 | typical_order (convert16.order_errors) | 0 | 0, met | convert16, CI 56f9d8a, tt |

@@ -384,9 +384,42 @@ reset always holds level 1, so CDS removes neither. Attempts, in that bench at t
    plate, the channel at tt read every input within a count except those held at level 1 and 5:
    3.76 LSB read -1 and 208.3 read 206 (convert16 and linearity16, bank on either column), while
    the resets at level 1 all read alike. The comparator bench's coarse_overdrive also rose from
-   0.94 to 1.06 mV. The cause of the level-1 error was not found in the time, so the transmission
-   gate stays and the 5 V switch is not adopted. Both hold rows and level_linearity stay
-   unmet with the figures of the transmission gate.
+   0.94 to 1.06 mV.
+6. The level-1 error of 5 shows in benches/blocks/column_convert.sp (one column, ideal ramps, tt): a
+   zero input read 5 counts. F decided 0.4 ns sooner in the signal conversion than in the reset, the
+   hold edge's shape followed, and H ended 3.9 mV lower (X 1.9 mV lower). A 4/0.15 VREF plate
+   switch, which holds B closer to VREF while S_h opens, made the zero input read 0. But the
+   pedestal then sat at -4.1 counts at level 1, so every level-1 F trip came at count 2, inside the
+   guard. A 1/0.5 H dummy in place of 0.8/0.5 brought it to +1.3 counts at level 1 and +0.1 at level
+   17, and hold_levels met both hold rows at every corner on both ranges (steps at most 0.137 LSB, k
+   spread at most 0.14 %). The column bench still read 1 mV as -3 and 2 mV as -2 (ideal 1.2 and
+   2.5): with 1 mV F decided 0.5 ns later, with a steeper hold edge, and H ended 3.1 mV higher than
+   in the reset. In the hold bench alone hold edges of 0.1 to 1 ns moved the pedestal by at most
+   0.13 counts. The column bench at its default time-step control (trtol 7, the channel decks'
+   xtrtol) steps over the 0.3 ns gate edge in one or two points; rerun with trtol 1, the same switch
+   read inputs of 0, 1 and 2 mV (ideal codes -0.1, 1.2 and 2.6) as 0, 2 and 3, and the first 5 V
+   version of 5 read them as 0, 1 and 2, all within a count. So most of the level-1 error in the
+   column bench was the time steps across the fast gate edge, not the circuit. The transmission
+   gate's pedestal also moves with trtol (F trips at count 17 with trtol 7 and 22 with trtol 1), but
+   the same in the reset and the signal, so its codes agree.
+7. The transmission gate with the PMOS dummy's n-well on H instead of VDDA, so that its channel is
+   formed at every level: in hold_levels k spread 0.58 % (tt), 0.96 (ss_cold) and 0.18 (ff_hot) on
+   range A, but the pedestal now rose about one count a level (steps 0.84 to 1.14 LSB on both
+   ranges), as the dummy's channel charge follows H at every level. Not adopted.
+8. The 5 V switch of 6 with a 1/0.5 gate pull-down, so the gate falls over about 0.6 ns, a 4/0.15
+   VREF plate switch and the 0.8/0.5 H dummy: hold_levels met both rows at every corner on both
+   ranges (steps at most 0.154 LSB, k spread at most 0.127 %), and the column bench at trtol 7 read
+   0, 1 and 2 mV as -1, 1 and 3 (ideal -0.1, 1.2 and 2.5). In the comparator bench at tt
+   coarse_overdrive read 1.0625 mV against 1 (0.9375 with the transmission gate), probably because H
+   settles less through the higher-resistance switch before the deciding edge (not confirmed: the
+   comparator run with a 3/0.5 switch was stopped). A 3/0.5 or 2.5/0.5 switch with scaled dummies
+   made the pedestal steps 0.43 and 0.28 LSB in hold_levels. In the channel at tt (linearity16,
+   signoff sim, stopped after row A for time) row A read 4 209 532 582 806 966 980 1015 for 3.0 to
+   1010.6 LSB with the bank on the brightest column (981 and 1016 for the top two with it on column
+   0), up to 1.7 LSB from the line through them against the nominal inputs (576.4 read 582), against
+   0.53 for the transmission gate's row A. Not adopted.
+
+The transmission gate stays. Both hold rows and level_linearity stay unmet with its figures.
 
 **Inputs a few counts below a coarse level lost their code.** The late_band bench at tt, range A,
 read 3 lost codes and 21 order errors: 958.5 and 960.0 LSB below level 16 (the bank tracking to
