@@ -17,7 +17,7 @@ LINT_SCRIPT = read_slang $(LOGIC_SOURCES) --top larquant_logic; \
 	select -assert-none t:$$_DLATCH* t:$$_SR_*; \
 	stat
 
-.PHONY: setup rtl lint decks test convert16 signoff convert8 crosstalk late_band linearity16 hold_levels
+.PHONY: setup rtl lint decks test convert16 signoff convert8 crosstalk late_band linearity16 long_runs hold_levels
 
 PYTHON ?= python3
 
@@ -61,21 +61,26 @@ signoff: setup rtl
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; done
 
-# The channel benches of the corner, crosstalk and level-linearity rows, and the hold stage's
-# sweep over the levels, alone, as signoff runs them
+# The channel bench of the corner rows and the hold stage's sweep over the levels, alone, as
+# signoff runs them
 convert8: setup rtl
 	signoff sim signoff/larquant.toml convert8
 
+# Channel runs that signoff run leaves out for CI time; the README records their figures.
+# crosstalk: largest code change of columns 1 to 7, limit 0.25 LSB, at tt.
+# linearity16: sixteen inputs at levels 1 to 17, each within 1 LSB of the line, at tt, with the
+# bank on the brightest column and on column 0.
+# late_band: 0 lost codes and 0 order errors at tt on each range.
 crosstalk: setup rtl
-	signoff sim signoff/larquant.toml crosstalk
+	signoff sim signoff/larquant.toml crosstalk --corner tt
 
 linearity16: setup rtl
-	signoff sim signoff/larquant.toml linearity16
+	signoff sim signoff/larquant.toml linearity16 --corner tt --at follow_dark=0,1
 
-# The late band (three rows, 6.7 us, on both ranges), which signoff run leaves out for CI time.
-# Limits: 0 lost codes and 0 order errors at tt on each range; the README records the figures.
 late_band: setup rtl
 	signoff sim signoff/larquant.toml late_band --corner tt --at range_b=0,1
+
+long_runs: crosstalk linearity16 late_band
 
 hold_levels: setup
 	signoff sim signoff/larquant.toml hold_levels

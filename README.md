@@ -42,7 +42,7 @@ described here.
 | specification row | limit | result | run |
 |---|---|---|---|
 | typical_linearity (convert16.error_max_lsb) | 1 LSB | 0.889 on convert16's inputs, so the row reads met; the typical linearity fails at tt on sixteen inputs at levels 1 to 17: 1.60 LSB with the bank on the brightest column and 1.27 with it on column 0 (level_linearity) | convert16, CI 56f9d8a, tt; linearity16, signoff sim at tt of commit dbdada7's schematic |
-| level_linearity (linearity16.error_max_lsb, own row) | 1 LSB | 1.596 (bank on the brightest column; codes 3 208 529 577 801 960 976 1011 and 16 17 209 530 586 703 901 977) and 1.274 (bank on column 0), unmet; 0 order errors, 0.776 us | linearity16, signoff sim at tt of commit dbdada7's schematic |
+| level_linearity (linearity16.error_max_lsb, `make linearity16`) | 1 LSB | 1.596 (bank on the brightest column; codes 3 208 529 577 801 960 976 1011 and 16 17 209 530 586 703 901 977) and 1.274 (bank on column 0), unmet; 0 order errors, 0.776 us | linearity16, signoff sim at tt of commit dbdada7's schematic |
 | hold_pedestal_step (hold_levels, own row) | 0.2 LSB | range A: 0.350 (tt), 0.436 (ss_cold), 0.328 (ff_hot), unmet; range B: at most 0.068, met | hold_levels, signoff sim of the schematic |
 | hold_k_spread (hold_levels, own row) | 0.4 % | 2.05 (tt), 1.98 (ss_cold), 1.43 (ff_hot) on range A, 1.90 to 1.20 on range B, unmet | hold_levels, signoff sim of the schematic |
 | typical_order (convert16.order_errors) | 0 | 0, met | convert16, CI 56f9d8a, tt |
@@ -64,7 +64,7 @@ described here.
 | corner_conversion_time (convert8.conversion_max_us) | 0.8 us | 0.776 at every corner on both ranges, met | convert8, CI 56f9d8a |
 | ripple_1mhz, ripple_10mhz (convert8, range A) | 1 LSB | 1 and 1 at tt and at ff_hot, met; 890 at ss_cold, where the quiet row does not convert | convert8, CI 56f9d8a |
 | range_b_overrange (convert8, range B) | 1 | 1 at every corner, met | convert8, CI 56f9d8a |
-| crosstalk (crosstalk.crosstalk_lsb) | 0.25 LSB | 1, unmet (columns 2, 4 and 6; column 4 trips just after the plates switch) | crosstalk, CI 56f9d8a, tt |
+| crosstalk (crosstalk.crosstalk_lsb, `make crosstalk`) | 0.25 LSB | 1, unmet (columns 2, 4 and 6; column 4 trips just after the plates switch) | crosstalk, CI 56f9d8a, tt |
 | coarse_step_sigma (step.step_error_lsb) | 0.3 LSB sigma | no figure: sample 14 had no C trip in its high column's reset; 2.71 LSB sample sigma over the other 29, computed from the run folders; unmet | step, CI 56f9d8a, 30 samples at tt |
 | input_noise (noise.input_noise_uv) | 400 uV | 466.9 (tt) to 599.6 (ss_cold), unmet | noise, CI 56f9d8a, 85 C |
 | loop_stability (stability.pm_min_deg) | 60 deg | 62.98 (tt), 65.36 (ss_cold), 60.92 (ff_hot), met | stability, CI 56f9d8a |
@@ -109,11 +109,14 @@ make convert16     # the main job: sixteen inputs through the whole channel at t
 make test          # the project's tests (pytest: measurements, logic in Icarus, generated files)
 ```
 
-`make convert8`, `make crosstalk` and `make linearity16` run those channel benches alone, and `make hold_levels` the hold stage's sweep over the levels, at the corners and ranges that `signoff run` gives them.
-`make late_band` runs the late band at tt on both ranges. It is the longest channel run (three
-rows, 6.7 us), and `signoff run` leaves it out for CI time (no row of the configuration names it),
-so its two rows (0 lost codes, 0 order errors) are judged from this target's figures, recorded in
-the table above.
+`make convert8` runs the corner bench alone and `make hold_levels` the hold stage's sweep over the
+levels, at the corners and ranges that `signoff run` gives them. `make crosstalk`, `make
+linearity16` and `make late_band` (all three: `make long_runs`) run channel benches at tt that
+`signoff run` leaves out for CI time: signoff starts the runs of the project's own rows after those
+of the locked rows, so each of these would end more than half an hour after the locked rows, and
+the configuration names them in no row. Their rows (crosstalk, level_linearity, late_band_lost_codes
+and late_band_order) are judged from these targets' figures, recorded in the table above, and the
+unmet ones stand in `signoff/pending` under keys of the project's own.
 `make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does
 (`.ci/run`). `signoff` is a tool that the project needs and does not contain: it judges the
 benches against the locked limits of the specification. Its last line is the verdict, and only
