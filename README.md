@@ -37,7 +37,10 @@ interpolating TDC of that paper is later work.
 Every figure below is from the schematic (leaf cells with junction areas and estimated wire
 loads; no layout is drawn yet), simulated with `set xtrtol=7`. "CI 56f9d8a" is `.ci/run`
 (`signoff run signoff/larquant.toml`) on a clean clone of that commit, whose circuit is the one
-described here.
+described here. The CI run of f9170e9, with the same circuit, printed the same figures as that
+run for convert16 (0.889 LSB, 77.2 uW), convert8, the ramp, comparator, noise, stability and
+startup benches, and the hold_levels figures below (the step bench's samples were not compared);
+it leaves out the late band, crosstalk and linearity16.
 
 | specification row | limit | result | run |
 |---|---|---|---|
@@ -88,7 +91,7 @@ every supply has a source resistance. A few choices of the benches need to be kn
 | the logic is held in reset for the first 100 ns | the operating point has the clock still, where the C·V·f reference's preset load holds its loop at the working point; the first conversion is then within 0.05 LSB of a settled fine ramp |
 | the clock is low for 6 ns and high for 4 ns | the staircase needs about 5 ns through the DAC and its follower before the comparators decide |
 | the pixel transfers at count 62 of the reset conversion | the column line can fall 0.8 V (5 uA into 2 pF) and settle before the signal sample ends |
-| `.options klu` and `set xtrtol=7` (the configuration's [spice] init) | ngspice's analog tolerances; with XSPICE devices ngspice would force trtol to 1, which costs 1.4 times the CPU. At trtol 7 a reltol of 3e-3 made the fine trips chatter (doc/failures.md) |
+| `.options klu` and `set xtrtol=7` (the configuration's [spice] init) | ngspice's analog tolerances; with XSPICE devices ngspice would force trtol to 1, which costs 1.4 times the CPU. At trtol 7 a reltol of 3e-3 made the fine trips chatter (doc/failures.md). At trtol 7 the time steps pass over a sub-nanosecond gate edge in one or two points: in benches/blocks/column_convert.sp the transmission gate's hold pedestal reads 5 counts apart at trtol 7 and 1, alike in the reset and the signal so that the codes agree, and a 5 V hold switch with a 0.3 ns gate edge read level-1 inputs up to 4 counts off at trtol 7 and within a count at trtol 1 |
 
 The first row of each channel bench converts while the reference string is still leaving its
 operating point: VREF's tap, held at each row's auto-zero, is 11 mV low through the first row and
@@ -137,24 +140,29 @@ benches against the locked limits of the specification. Its last line is the ver
 
 ## Bench CPU
 
-Wall time of each run in the CI run of commit 56f9d8a on 8 cores, one thread a run, with `set
-xtrtol=7`, taken from the run folders' file times. Each run shared the machine with up to seven
-others.
+Wall time of each run in the CI runs of commits f9170e9 and 56f9d8a on 8 cores, one thread a run,
+with `set xtrtol=7`, taken from the run folders' file times. Each run shared the machine with up to
+seven others. The two commits have the same circuit; f9170e9 leaves the late band, crosstalk and
+linearity16 out of `signoff run`. Every run that both made took about 1.5 times as long in
+f9170e9 as in 56f9d8a with no more runs beside it, which points to a slower machine on that day
+(not checked further).
 
-| bench | simulated | time a run |
-|---|---|---|
-| convert16 | 100 ns warm-up and two rows of 219 cycles, 4.7 us | 2112 s at tt |
-| convert8 | range A 6.9 us, range B 2.5 us | 1035 to 3109 s over the six runs; range A sets the top |
-| late_band | 100 ns warm-up and three rows, 6.7 us | 3126 and 3148 s at tt (ranges A and B) |
-| crosstalk | 4.7 us | 2145 s at tt |
-| step | 2.2 us, two columns and bench ramps, per sample | 67 to 97 s (30 samples at tt) |
-| ramp | 2.4 us, one conversion into the 256-column bank, then each level held | 749 to 828 s a corner |
-| comparator | threshold searches and the latch probe, one column | 328 to 397 s a corner |
-| startup | 3 us from power-up | 306 to 329 s a corner |
-| noise, stability | .noise and .ac | 5 to 8 s a corner |
+| bench | simulated | f9170e9 | 56f9d8a |
+|---|---|---|---|
+| convert16 | 100 ns warm-up and two rows of 219 cycles, 4.7 us | 3326 s | 2112 s |
+| convert8 | range A 6.9 us, range B 2.5 us | 1572 to 5021 s over the six runs; range A sets the top | 1035 to 3109 s |
+| late_band | 100 ns warm-up and three rows, 6.7 us | not run (make late_band) | 3126 and 3148 s (ranges A and B) |
+| crosstalk | 4.7 us | not run (make crosstalk) | 2145 s |
+| linearity16 | 4.7 us, bank on the brightest column or on column 0 | not run (make linearity16) | not run |
+| step | 2.2 us, two columns and bench ramps, per sample | 139 to 198 s (30 samples) | 67 to 97 s |
+| ramp | 2.4 us, one conversion into the 256-column bank, then each level held | 1728 to 1790 s a corner | 749 to 828 s |
+| comparator | threshold searches and the latch probe, one column | 613 to 776 s a corner | 328 to 397 s |
+| startup | 3 us from power-up | 715 to 729 s a corner | 306 to 329 s |
+| hold_levels | levels 0 to 17, 450 ns each | 29 to 36 s a corner and range | not run |
+| noise, stability | .noise and .ac | 10 to 20 s a corner | 5 to 8 s |
 
-The whole `.ci/run` of commit 56f9d8a on a clean clone took 81 minutes on an otherwise idle
-machine (signoff run 80 minutes, its spec group 4824 s), over the 60 allowed (cpu_budget in
-signoff/pending). In that run signoff started the runs of the project's own rows after those of
-the locked rows, so the late_band runs started 24 and 29 minutes in and ended last. The run of
-47d3b40, before late_band, took 44 minutes.
+The whole `.ci/run` of commit f9170e9 on a clean clone took 85 minutes on an otherwise idle
+machine (signoff run 84 minutes, its spec group 5047 s), over the 60 allowed (cpu_budget in
+signoff/pending). The range A runs of convert8, which the locked corner rows need and which start
+first, set that time alone: 4676 to 5021 s. That of 56f9d8a took 81 minutes with the late band
+inside, and that of 47d3b40, before the late band, 44 minutes.
