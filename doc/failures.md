@@ -611,7 +611,12 @@ ramp_startup work, and a discarded first row would add a row's CPU to every chan
 minutes against 60 (44 for 47d3b40). The two late_band runs (three rows, 6.7 us each) were started
 24 and 29 minutes in, after the runs of the locked rows, and took 52 minutes with all eight cores
 busy; they ended last. Rows can't be split over runs without losing the first-row shift that
-late_band_order shows on range B, so no cut was made yet.
+late_band_order shows on range B. With linearity16's two runs added, the CI run of 376fb5d did not
+end within two hours. A clean-clone run of b54d8e8 (late band out, linearity16 and crosstalk in)
+started its first own-row channel run only 43 minutes in and was stopped at 50 minutes. Fix in
+part: the late band, crosstalk and linearity16 run by make targets outside signoff run. The CI run
+of f9170e9 then took 85 minutes, set by the range A runs of convert8 (4676 to 5021 s), which
+every run of that day took about 1.5 times as long as in 56f9d8a.
 
 **The step bench's input placement was left behind (open).** The step bench puts its two inputs 6
 LSB either side of the level-16 boundary from the core's k (0.558) and the column's gain (0.991),
